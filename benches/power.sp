@@ -1,0 +1,20 @@
+beiholdstage power: mean supply power, clocked at 1 GS/s, full scale
+* Mean of VCC times the current from VCC over 5 whole clock periods after
+* 10 ns of settling; the 100 uA reference is drawn from VCC and included.
+.include ../cells/tha_top.spice
+.include adc_load.spice
+.include conditions.spice
+.include clock.spice
+.param vcm={vdd-1.25} amp=0.4 fin={61e9/128}
+Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})
+Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})
+.options method=gear reltol=1e-4
+.control
+save i(v1) v(vcc)
+tran 2p 15n 0 2p
+let p = -v(vcc)*i(v1)
+meas tran pavg avg p from=10n to=15n
+let power_mw = pavg*1000
+echo "power_mw = $&power_mw"
+.endc
+.end

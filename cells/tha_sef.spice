@@ -1,0 +1,34 @@
+* tha_sef: one switched emitter follower of beiholdstage (one a side).
+* Track: ck_t high, Q_t draws i_sw (1.5 mA) through QF from the hold node,
+* QF follows its base, fed from the RL node through RB.
+* Hold: ck_h high, Q_h draws i_sw through RL + RB via its cascode Q_hc, which
+* drops QF's base by D = i_sw (RL + RB) = 0.75 V: QF turns off and Ch holds.
+* Q_hc (base on vcas_h = VCC - 0.88 V) keeps Q_h's Vce under BVCEO in track
+* (finding R1 of the design review).
+* Ports: rl is this side's RL node, rlo the opposite one (CFF), h the hold node.
+.subckt tha_sef vcc gnd rl rlo ck_t ck_h vcas_h i_sw h
+* ---- RB: 2u x 2.96u rppd = 417 ohm; with RL (83 ohm) D = 1.5 mA x 500 = 0.75 V,
+* ---- enough that QF's forward Vbe in hold stays about 0.2 V at 85 C with the
+* ---- largest input change in one hold phase (0.135 V).
+XRB rl b gnd rppd w=2u l=2.96u
+* ---- QF: Nx=3, 0.5 mA an emitter in track; a tracking step of 0.135 V through
+* ---- re + Rs (27 ohm) asks about 5 mA at its peak, 1.7 mA an emitter.
+XQF vcc b e gnd npn13G2 Nx=3
+* ---- series damping: rsil 4u x 1.2u = 4.4 ohm ... QF's output is inductive,
+* ---- (RL + RB)/wT = 0.27 nH against Ch; Q <= 0.7 (finding R7)
+XRs e h gnd rsil w=4u l=2u
+* ---- Ch: 0.8 pF as four 0.2 pF cap_cmim units (11.5u square), for a
+* ---- common-centroid array; sized by design/hold_cap.py
+XCh1 h gnd cap_cmim w=11.5u l=11.5u
+XCh2 h gnd cap_cmim w=11.5u l=11.5u
+XCh3 h gnd cap_cmim w=11.5u l=11.5u
+XCh4 h gnd cap_cmim w=11.5u l=11.5u
+* ---- CFF: from the opposite RL node, equal to QF's off-state base-emitter
+* ---- capacitance (about 8 fF for Nx=3), cancels hold-mode feedthrough
+XCFF rlo h cap_cmim w=2.3u l=2.3u
+* ---- steering pair on i_sw: Q_t and Q_h, Nx=2 (0.75 mA an emitter)
+XQt e ck_t i_sw gnd npn13G2 Nx=2
+XQh ch ck_h i_sw gnd npn13G2 Nx=2
+XQhc b vcas_h ch gnd npn13G2 Nx=2
+
+.ends tha_sef

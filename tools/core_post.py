@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Post of the core_hd3 bench: HD3 of tha_core in track at two amplitudes.
+
+Reads core.dat (ngspice wrdata: t, hp - hn at 0.8 Vppd, t, hp - hn at
+0.4 Vppd) from $SIGNOFF_DIR (or the folder given), samples each every 1 ns
+from 10 ns (128 coherent samples of 61 input cycles) and runs the same
+spectrum as the hold-mode FFT (tools/fft.py, spectrum_figures).
+Prints core_hd3_fs_dbc, core_hd3_half_dbc, core_hd3_delta_db (half minus
+full scale, in dB: about -6 if the residue is cubic, -12 if fifth-order),
+and core_gain (held amplitude over the input's 0.4 V peak).
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from fft import spectrum_figures  # noqa: E402
+
+N, CYCLES, SETTLE, TS = 128, 61, 10e-9, 1e-9
+
+
+def fail(msg):
+    print(f"core_post.py: error: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "core.dat")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        fail(f"cannot read {path}: {e}")
+    if d.shape[1] != 4 or d.shape[0] < 100 or not np.all(np.isfinite(d)):
+        fail(f"{path}: expected four finite columns (t, full, t, half)")
+    t = d[:, 0]
+    grid = SETTLE + TS * np.arange(N)
+    if np.any(np.diff(t) <= 0) or t[0] > grid[0] or t[-1] < grid[-1]:
+        fail(f"{path}: time is not increasing or does not cover the record")
+    full = spectrum_figures(np.interp(grid, t, d[:, 1]), CYCLES)
+    half = spectrum_figures(np.interp(grid, t, d[:, 3]), CYCLES)
+    print(f"core_hd3_fs_dbc = {full['hd3_dbc']:.3f}")
+    print(f"core_hd3_half_dbc = {half['hd3_dbc']:.3f}")
+    print(f"core_hd3_delta_db = {half['hd3_dbc'] - full['hd3_dbc']:.3f}")
+    print(f"core_gain = {full['fund_vpk'] / 0.4:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Post of the feedthrough bench.
+
+Reads ft.dat (ngspice wrdata: t, (outp - outn) of the copy stopped in hold,
+t, (outp - outn) of the copy stopped in track) from $SIGNOFF_DIR (or the
+folder given). Over 8 input cycles from 11.5 ns it fits, by least squares,
+
+    v(t) = a cos(w t) + b sin(w t) + c0 + c1 x + c2 x^2 + c3 x^3,
+
+w = 2 pi fin, x the time scaled to -1..1 (the polynomial takes droop and
+settling), and prints the fin amplitudes and
+ft_db = 20 log10(hold amplitude / track amplitude).
+"""
+import os
+import sys
+
+import numpy as np
+
+FIN = 61e9 / 128
+T0 = 11.5e-9
+T1 = T0 + 8 / FIN
+
+
+def fail(msg):
+    print(f"ft_fit.py: error: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def fin_amplitude(t, v):
+    grid = np.linspace(T0, T1, 4001)
+    y = np.interp(grid, t, v)
+    x = (grid - (T0 + T1) / 2) / ((T1 - T0) / 2)
+    w = 2 * np.pi * FIN
+    a = np.column_stack([np.cos(w * grid), np.sin(w * grid),
+                         np.ones_like(x), x, x ** 2, x ** 3])
+    c, *_ = np.linalg.lstsq(a, y, rcond=None)
+    return float(np.hypot(c[0], c[1]))
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "ft.dat")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as e:
+        fail(f"cannot read {path}: {e}")
+    if d.shape[1] != 4 or d.shape[0] < 100 or not np.all(np.isfinite(d)):
+        fail(f"{path}: expected four finite columns (t, hold, t, track)")
+    t = d[:, 0]
+    if np.any(np.diff(t) <= 0) or not np.allclose(t, d[:, 2]):
+        fail(f"{path}: time is not increasing or the columns disagree")
+    if t[0] > T0 or t[-1] < T1:
+        fail(f"{path}: the record does not cover {T0:.3g}..{T1:.3g} s")
+    hold = fin_amplitude(t, d[:, 1])
+    track = fin_amplitude(t, d[:, 3])
+    if track <= 0:
+        fail("no fin component in track")
+    print(f"ft_hold_mv = {1e3 * hold:.5f}")
+    print(f"ft_track_mv = {1e3 * track:.3f}")
+    print(f"ft_db = {20 * np.log10(max(hold, 1e-12) / track):.3f}")
+
+
+if __name__ == "__main__":
+    main()
