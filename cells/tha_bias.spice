@@ -1,0 +1,114 @@
+* tha_bias: bias block of the beiholdstage track-and-hold (IHP SG13G2)
+*
+* A 100 uA reference enters pin iref into a diode-connected lv nmos; its gate
+* line (node iref, 0.337 V typ) drives one lv nmos sink per i_* port.
+*
+* Mirror finger: sg13_lv_nmos W = 13 um, L = 2 um; every mirror device is a
+* whole number of these fingers (w = 13u * ng), so each ratio is a finger
+* count and tracks over process and temperature. The diode has 4 fingers
+* (25 uA each, 1.92 uA/um). From design/gmid_table.csv (typ, Vds 0.6 V):
+*   nmos,2.0,0.320,1.584,12.514,0.1588,0.4826,41.1
+*   nmos,2.0,0.340,2.012,11.434,0.1692,0.5635,40.8
+* i.e. Vgs ~0.337 V, weak-to-moderate inversion, gm/ID ~12 /V, gm/gds ~40.
+* 1.92 uA/um is the densest point whose PSP vdss stays <= 0.15 V at
+* slow_cold (0.148 V), which i_main needs (its port falls to 0.31 V there).
+* L = 2 um: Va ~4.7 V at 0.8 V; a longer L gains little Va (4 um: 6 V,
+* 10 um: 8 V) but doubles the width and the drain capacitance at the same
+* Vdsat. The diode sits at Vds = Vgs = 0.337 V, the sinks higher; DIBL then
+* adds ~13 % at 0.8 V, so finger counts are trimmed to each port's typical
+* voltage. (The diode's own Vds is its Vgs, 0.28 V at fast_hot: saturated by
+* construction, so the 0.3 V floor, a sink's saturation margin, does not bind.)
+*
+* Ports beyond the lv drain window (0.3..1.5 V) get a small, dense
+* sg13_lv_nmos cascode on a ground-referenced gate bias (vcnl), which takes
+* the excess voltage: i_ck, i_ckt, i_ckh (with an rppd above each) and
+* i_ofp, i_ofn. The bias is a diode at the cascodes' density stacked on an
+* rppd, fed from vcc by an rppd: the two rppd set the bottom sinks' Vds
+* (~0.45 V typ) by their ratio, so it does not move with the rppd corner.
+*
+* vcas, vcas_h: VCC-referenced bias for the core's cascodes, an rppd drop
+* from vcc carrying a mirrored ~310 / ~370 uA, mirror drain behind an rppd.
+*
+* Overhead from vcc (typ): iref 100 uA + vcas 315 + vcas_h 372
+* + vcnl 40 uA = 0.83 mA; 23.9 mA typ with the sinks.
+
+.subckt tha_bias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob i_ofp i_ofn
+
+* ---- reference diode and gate line ----
+* 4 fingers x 25 uA = 100 uA: line at 0.337 V typ (0.39 slow_cold, 0.28 fast_hot)
+XMREF iref iref gnd gnd sg13_lv_nmos w=52u l=2u ng=4
+* line decoupling, 2 pF: the sinks' own gate area (~1000 fingers, 26 000 um2)
+* already puts ~160 pF on the line; the MIM sits at the diode as a short,
+* low-inductance return for kicks from the switched tails
+XCREF iref gnd cap_cmim w=36u l=36u
+
+* ---- tail sinks straight onto the port (port stays inside 0.3..1.5 V) ----
+* i_main 6.0 mA at 0.80 V: 210 fingers (2730 um). No series R, no cascode
+* (0.31 V port at slow_cold). gout 1.35 mS, drain 1.4 pF: no lv nmos reaches
+* 0.1 mS here (Va <= 8 V even at L = 10 um)
+XMMAIN i_main iref gnd gnd sg13_lv_nmos w=2730u l=2u ng=210
+* i_comp 1.1 mA at 0.95 V: 37 fingers
+XMCOMP i_comp iref gnd gnd sg13_lv_nmos w=481u l=2u ng=37
+* i_swp, i_swn 1.5 mA at 0.83 V: 52 fingers; the wide, low-density device
+* and its ~0.35 pF drain soak up the steering kick
+XMSWP i_swp iref gnd gnd sg13_lv_nmos w=676u l=2u ng=52
+XMSWN i_swn iref gnd gnd sg13_lv_nmos w=676u l=2u ng=52
+* i_ob 3.0 mA at 0.90 V (0.35..1.46 V over corners, inside the window): 103 fingers
+XMOB i_ob iref gnd gnd sg13_lv_nmos w=1339u l=2u ng=103
+
+* ---- lv-cascoded sinks on vcnl ----
+* Ports above the lv drain window get a dense lv cascode (L 0.5 um,
+* 20 uA/um, as the clock-line ones below) whose gate sits on vcnl, so the
+* bottom sink keeps ~0.45 V and the cascode takes the rest.
+* i_ck 1.5 mA, port ~1.85 V typ: 58 lv fingers, an 80 um cascode and a
+* 233 ohm rppd (0.35 V) above it: cascode Vds ~1.05 V typ
+XMCK ck_s iref gnd gnd sg13_lv_nmos w=754u l=2u ng=58
+XMCKC ck_c vcnl ck_s gnd sg13_lv_nmos w=80u l=0.5u ng=8
+XRCK i_ck ck_c gnd rppd w=4u l=3.06u
+* i_ofp, i_ofn 3.0 mA, port 1.44 V +/- 0.2 V typ: 117 lv fingers and a
+* 150 um cascode: its Vds ~1.0 +/- 0.2 V typ. Over the corners the port
+* spans 0.67..2.21 V, wider than one lv cascode's window: open for the
+* corner issue (the specification's review case 2 of the second round)
+XMOFP ofp_s iref gnd gnd sg13_lv_nmos w=1521u l=2u ng=117
+XMOFPC i_ofp vcnl ofp_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
+XMOFN ofn_s iref gnd gnd sg13_lv_nmos w=1521u l=2u ng=117
+XMOFNC i_ofn vcnl ofn_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
+
+* ---- clock-line sinks on vcnl ----
+* i_ckt, i_ckh 1.2 mA, port 1.35..1.70 V each half period: 46 lv fingers,
+* then a dense lv cascode (60 um, L 0.5 um, 20 uA/um, gmid row
+* nmos,0.5,0.500,20.58,7.491,0.2313: Vdsat 0.23 V; six 10 um fingers
+* sharing three drains, areas as drawn) and a 230 ohm rppd (0.27 V) that
+* widens the port range to ~1.0..2.3 V; the clock line sees ~70 fF
+XMCKT ckt_s iref gnd gnd sg13_lv_nmos w=598u l=2u ng=46
+XMCKTC ckt_c vcnl ckt_s gnd sg13_lv_nmos w=60u l=0.5u ng=6 ad=11.4p pd=62.3u as=14.4p ps=82.9u
+XRCKT i_ckt ckt_c gnd rppd w=4u l=3.28u
+XMCKH ckh_s iref gnd gnd sg13_lv_nmos w=598u l=2u ng=46
+XMCKHC ckh_c vcnl ckh_s gnd sg13_lv_nmos w=60u l=0.5u ng=6 ad=11.4p pd=62.3u as=14.4p ps=82.9u
+XRCKH i_ckh ckh_c gnd rppd w=4u l=3.28u
+
+* ---- lv cascode gate bias vcnl (0.98 V typ) ----
+* 40 uA from vcc through 57.5 k into a 2 um lv diode (20 uA/um, as the
+* cascodes) standing on 10 k: clock sinks' bottom Vds = 0.45 V typ
+XRNLF vcc vcnl gnd rppd w=0.5u l=112.95u
+XMNL vcnl vcnl nl_s gnd sg13_lv_nmos w=2u l=0.5u ng=1
+XRNLB nl_s gnd gnd rppd w=0.5u l=19.42u
+
+* ---- vcas = VCC - 0.30 V: 315 uA (11 fingers) in 961 ohm ----
+* < 1 k so that 25 uA of base current moves vcas by 23 mV
+XRVC vcc vcas gnd rppd w=2u l=7.17u
+* 6.99 k puts the mirror drain at ~0.8 V typ, 0.5 V at 2.97 V, 1.2 V at 3.63 V
+XRVCS vcas vc_d gnd rppd w=0.5u l=13.48u
+XMVC vc_d iref gnd gnd sg13_lv_nmos w=143u l=2u ng=11
+* 3 pF to vcc: holds vcas against base-current steps
+XCVC vcas vcc cap_cmim w=45u l=45u
+
+* ---- vcas_h = VCC - 0.88 V: 372 uA (13 fingers) in 2.39 k ----
+* ~370 uA (not 300) so that 10 uA of base current moves vcas_h by 21 mV
+XRVH vcc vcas_h gnd rppd w=1u l=9.03u
+* 4.35 k puts the mirror drain at ~0.8 V typ
+XRVHS vcas_h vh_d gnd rppd w=0.5u l=8.29u
+XMVH vh_d iref gnd gnd sg13_lv_nmos w=169u l=2u ng=13
+XCVH vcas_h vcc cap_cmim w=45u l=45u
+
+.ends tha_bias

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""The input buffer's compensating pair: perturbation analysis, then a
+large-signal sweep at full scale (finding R8 of the design review).
+
+    python3 design/inbuf_perturbation.py [--corner typ]
+
+1. Perturbation (the low-distortion 50 GS/s track-hold paper, Section IV-B,
+   with beta -> infinity and no frequency dependence). Each pair is an
+   emitter-degenerated differential pair, per side current I, resistor R,
+   W = I R + VT. With x = di / I its half-side current swing,
+
+       vid = 2 R di + VT ln((1 + x)/(1 - x)) = 2 W x + (2 VT / 3) x^3 + ...
+
+   Taking the linear solution di1 = (I / 2W) vid and inserting the junction's
+   cubic perturbation back gives, per pair,
+
+       alpha1 = I / (2 W),     alpha3 = -VT I / (24 W^4)       (di per vid)
+
+   The comp pair is crossed onto the same loads, so the output current is
+   (alpha1m - alpha1c) vid + (alpha3m - alpha3c) vid^3: the cubic nulls when
+   Im / Wm^4 = Ic / Wc^4, at a gain cost of alpha1c / alpha1m = (Wc/Wm)^3.
+   HD3 = (1/4) (alpha3 / alpha1) A^2 at peak amplitude A.
+
+2. Tail bounce (finding R6). The common emitter node of a pair moves at 2 fin
+   by (VT/4) x_pk^2 (the sum of the two Vbe's), and the tail's admittance Y
+   at 2 fin turns it into a tail current Y (VT/4) x_pk^2. A degenerated
+   pair's differential current moves with its tail current only through
+   VT / W (di = vid I / 2W), so HD3_tail = (1/2) |Y| (VT/4) x_pk^2 / (2 I)
+   times VT / W.
+
+3. Large signal. ngspice's static transfer of cells/tha_inbuf.spice (ideal
+   sinks, vcas, pins driven directly) over vid = -0.45..0.45 V, evaluated on
+   a 128-point sine of 0.4 V and 0.2 V peak (0.8 and 0.4 Vppd), for i_comp
+   swept around the perturbation's null. At 0.77 modulation of the comp pair
+   the fifth and higher orders matter, so the comp current is set where the
+   full-scale HD3 of this sweep is lowest, not at the cubic null.
+
+Writes design/inbuf_perturbation.csv (generated; first line says so) and
+prints the chosen comp current.
+"""
+import argparse
+import os
+import sys
+import tempfile
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import CORNERS, kit_files, ngspice_version, run_deck  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+CSV = os.path.join(HERE, "inbuf_perturbation.csv")
+K_Q = 8.617333e-5  # Boltzmann over charge, V/K
+
+# the cell's design values (cells/tha_inbuf.spice)
+IM = 3.0e-3        # A, main pair, per side
+RM = 115.0         # ohm, main degeneration (rppd 4u x 1.51u)
+RE_M = 7.13 * 4 / 3    # ohm, npn13G2 Nx=3 emitter resistance (kit: re = 7.13 (4/Nx))
+RC = 433.0         # ohm, comp degeneration (rppd 2u x 3.08u)
+RE_C = 7.13 * 4        # ohm, Nx=1
+RL = 83.0          # ohm, load
+AMP_FS = 0.4       # V peak differential at the pins: 0.8 Vppd
+FIN = 61e9 / 128
+SWEEP_IC = np.round(np.arange(0.90, 1.301, 0.02), 3) * 1e-3  # A, whole comp tail
+Y_TAIL_2FIN = 8.8e-3  # S, |Y| of the main sink at 2 fin, from tha_bias (.ac)
+
+
+def perturbation(temp_c):
+    vt = K_Q * (temp_c + 273.15)
+    wm = IM * (RM + RE_M) + vt
+    # comp current for the cubic null at the drawn Rc: Ic / (Ic Rc' + VT)^4 = Im / Wm^4
+    rc = RC + RE_C
+    # I / (I R + VT)^4 peaks at I R = VT / 3; the null lies above that peak,
+    # where it falls with I
+    lo, hi = vt / (3 * rc), IM
+    for _ in range(200):
+        ic = 0.5 * (lo + hi)
+        f = ic / (ic * rc + vt) ** 4 - IM / wm ** 4
+        lo, hi = (ic, hi) if f > 0 else (lo, ic)
+    wc = ic * rc + vt
+    a1m, a3m = IM / (2 * wm), -vt * IM / (24 * wm ** 4)
+
+    def hd3_db(icx):
+        wcx = icx * rc + vt
+        a1 = a1m - icx / (2 * wcx)
+        a3 = a3m + vt * icx / (24 * wcx ** 4)
+        return 20 * np.log10(max(abs(0.25 * a3 / a1 * AMP_FS ** 2), 1e-12)), a1
+
+    hd3_main_alone = 20 * np.log10(abs(0.25 * a3m / a1m * AMP_FS ** 2))
+    _, a1_net = hd3_db(ic)
+    xm = AMP_FS / (2 * wm)
+    tail = 0.5 * Y_TAIL_2FIN * (vt / 4) * xm ** 2 / (2 * IM) * (vt / wm)
+    return {
+        "vt": vt, "wm": wm, "wc": wc, "ic_null": ic, "xm": xm, "xc": AMP_FS / (2 * wc),
+        "gain_cost": (wc / wm) ** 3, "gain": RL * 2 * a1_net,
+        "hd3_main_alone_db": hd3_main_alone, "hd3_tail_db": 20 * np.log10(tail),
+    }
+
+
+def sweep_deck():
+    lines = [
+        "tha_inbuf static transfer",
+        ".include header.spice",
+        f".include {ROOT}/cells/tha_inbuf.spice",
+        "V1 vcc 0 {vdd}",
+        "Vcas vcas 0 {vdd-0.30}",
+        "Ep inp cm d 0 0.5",
+        "En inn cm d 0 -0.5",
+        "Vcm cm 0 {vdd-1.25}",
+        "Vd d 0 0",
+        f"Im i_main 0 {2 * IM}",
+        "Ic i_comp 0 1m",
+        "X1 vcc 0 inp inn vcas i_main i_comp rlp rln tha_inbuf",
+        ".control",
+    ]
+    for k, ic in enumerate(SWEEP_IC):
+        lines += [
+            f"alter ic dc = {ic:.6e}",
+            "dc vd -0.45 0.45 0.005",
+            "let vo = v(rlp)-v(rln)",
+            f"wrdata tr{k}.dat vo",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def hd3_of_transfer(vid, vo, amp):
+    n, cyc = 128, 61
+    x = amp * np.sin(2 * np.pi * cyc * np.arange(n) / n)
+    y = np.interp(x, vid, vo)
+    p = np.abs(np.fft.rfft(y)) ** 2
+    h3 = (3 * cyc) % n
+    h3 = n - h3 if h3 > n // 2 else h3
+    return 10 * np.log10(p[h3] / p[cyc]), 2 * np.sqrt(p[cyc]) / n / amp
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
+    args = ap.parse_args()
+    temp = CORNERS[args.corner][5]
+    pt = perturbation(temp)
+    print(f"perturbation ({args.corner}): Wm = {pt['wm']:.3f} V, main alone HD3 = "
+          f"{pt['hd3_main_alone_db']:.1f} dBc at 0.8 Vppd")
+    print(f"  cubic null at Ic = {pt['ic_null'] * 1e3:.3f} mA a side (tail "
+          f"{2 * pt['ic_null'] * 1e3:.3f} mA), Wc = {pt['wc']:.3f} V, comp modulation "
+          f"{pt['xc']:.2f}, gain cost {pt['gain_cost']:.3f}, gain RL*Gm = {pt['gain']:.3f}")
+    print(f"  tail bounce: main pair x = {pt['xm']:.2f}, |Y| = {Y_TAIL_2FIN * 1e3:.1f} mS at 2 fin: "
+          f"HD3 term {pt['hd3_tail_db']:.1f} dBc")
+    rows = []
+    with tempfile.TemporaryDirectory() as rundir:
+        kit_files(rundir, args.corner, "design/inbuf_perturbation.py")
+        run_deck(rundir, sweep_deck())
+        for k, ic in enumerate(SWEEP_IC):
+            d = np.loadtxt(os.path.join(rundir, f"tr{k}.dat"))
+            fs, g = hd3_of_transfer(d[:, 0], d[:, 1], AMP_FS)
+            half, _ = hd3_of_transfer(d[:, 0], d[:, 1], AMP_FS / 2)
+            rows.append((ic * 1e3, fs, half, g))
+    best = min(rows, key=lambda r: r[1])
+    with open(CSV, "w") as f:
+        f.write(f"# generated by design/inbuf_perturbation.py --corner {args.corner} "
+                f"({ngspice_version()}, IHP SG13G2, static transfer of cells/tha_inbuf.spice); "
+                f"do not edit\n")
+        f.write("i_comp_ma,hd3_fs_dbc,hd3_half_dbc,gain\n")
+        for r in rows:
+            f.write(f"{r[0]:.3f},{r[1]:.2f},{r[2]:.2f},{r[3]:.4f}\n")
+    print("large-signal sweep (static, 0.8 / 0.4 Vppd):")
+    for r in rows:
+        mark = "  <- lowest at full scale" if r is best else ""
+        print(f"  i_comp {r[0]:.3f} mA: HD3 {r[1]:7.1f} / {r[2]:7.1f} dBc, gain {r[3]:.4f}{mark}")
+    print(f"i_comp_chosen_ma = {best[0]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
