@@ -19,7 +19,7 @@ Rhn hsn innb 50
 * track: ck_t 0.35 V above ck_h, at the clock buffer's levels
 Vckt ck_t 0 {vdd-1.60}
 Vckh ck_h 0 {vdd-1.95}
-Vcas vcas 0 {vdd-0.30}
+Vcas vcas 0 {vdd-0.32}
 Vcash vcas_h 0 {vdd-0.88}
 Ima i_maina 0 6m
 Ica i_compa 0 1.08m
@@ -38,7 +38,7 @@ Cnb hnb 0 30f
 .options method=gear reltol=1e-4
 .control
 save v(hpa) v(hna) v(hpb) v(hnb)
-tran 2p 139n 0 2p
+tran 5p 139n 0 5p
 let va = v(hpa)-v(hna)
 let vb = v(hpb)-v(hnb)
 wrdata core.dat va vb

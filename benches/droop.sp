@@ -14,14 +14,14 @@ Vsp sp 0 pwl(0 {vcm+0.4} 15.05n {vcm+0.4} 15.15n {vcm-0.4})
 Vsn sn 0 pwl(0 {vcm-0.4} 15.05n {vcm-0.4} 15.15n {vcm+0.4})
 .options method=gear reltol=1e-4
 .control
-save v(xdut.hp) v(xdut.hn) @q.xdut.xob.xq1p.qnpn13g2[ib] @q.xdut.xob.xq1n.qnpn13g2[ib]
-tran 1p 30n 0 1p
+save v(xdut.hp) v(xdut.hn) @q.xdut.xob.xq1.qnpn13g2[ib] @q.xdut.xob.xq2.qnpn13g2[ib]
+tran 2p 30.2n 0 2p
 let vh = v(xdut.hp)-v(xdut.hn)
 wrdata droop.dat vh
-meas tran ob_ib_p_ua avg @q.xdut.xob.xq1p.qnpn13g2[ib] from=10n to=15n
-meas tran ob_ib_n_ua avg @q.xdut.xob.xq1n.qnpn13g2[ib] from=10n to=15n
-let ibp = ob_ib_p_ua*1e6
-let ibn = ob_ib_n_ua*1e6
+meas tran ibp_a avg @q.xdut.xob.xq1.qnpn13g2[ib] from=10n to=15n
+meas tran ibn_a avg @q.xdut.xob.xq2.qnpn13g2[ib] from=10n to=15n
+let ibp = ibp_a*1e6
+let ibn = ibn_a*1e6
 echo "ob_ib_p_ua = $&ibp"
 echo "ob_ib_n_ua = $&ibn"
 .endc

@@ -38,23 +38,24 @@ Rcpb cpb clkpb 50
 Rcnb cnb clknb 50
 .options method=gear reltol=1e-4
 .control
-save v(outpa) v(outna) v(outpb) v(outnb) v(vcc) v(xa.hp) v(xa.hn) v(xa.xcore.xsp.e) v(xa.xcore.xsn.e) v(xa.xcore.xsp.i_sw) v(xa.xcore.xsn.i_sw)
-tran 2p 28.4n 0 2p
+save v(outpa) v(outna) v(outpb) v(outnb) v(vcc) v(xa.hp) v(xa.hn) v(xa.xcore.xsp.e) v(xa.xcore.xsn.e) v(xa.i_swp) v(xa.i_swn)
+tran 5p 28.4n 0 5p
 let va = v(outpa)-v(outna)
 let vb = v(outpb)-v(outnb)
 wrdata ft.dat va vb
 * Vce of QF (collector at vcc) and of Q_t (collector on QF's emitter) in static hold
 let vce_qfp = v(vcc)-v(xa.xcore.xsp.e)
 let vce_qfn = v(vcc)-v(xa.xcore.xsn.e)
-let vce_qtp = v(xa.xcore.xsp.e)-v(xa.xcore.xsp.i_sw)
-let vce_qtn = v(xa.xcore.xsn.e)-v(xa.xcore.xsn.i_sw)
+let vce_qtp = v(xa.xcore.xsp.e)-v(xa.i_swp)
+let vce_qtn = v(xa.xcore.xsn.e)-v(xa.i_swn)
 meas tran m1 max vce_qfp from=10.5n to=28.4n
 meas tran m2 max vce_qfn from=10.5n to=28.4n
 meas tran m3 max vce_qtp from=10.5n to=28.4n
 meas tran m4 max vce_qtn from=10.5n to=28.4n
-let ft_vce_max_v = m1 > m2 ? m1 : m2
-let ft_vce_max_v = ft_vce_max_v > m3 ? ft_vce_max_v : m3
-let ft_vce_max_v = ft_vce_max_v > m4 ? ft_vce_max_v : m4
+* the largest of the four: max(a, b) = (a + b + |a - b|) / 2
+let mqf = (m1 + m2 + abs(m1 - m2))/2
+let mqt = (m3 + m4 + abs(m3 - m4))/2
+let ft_vce_max_v = (mqf + mqt + abs(mqf - mqt))/2
 let vcm_h = (v(xa.hp)+v(xa.hn))/2
 meas tran cm0 find vcm_h at=10.6n
 meas tran cm1 find vcm_h at=28.3n

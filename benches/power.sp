@@ -11,7 +11,7 @@ Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})
 .options method=gear reltol=1e-4
 .control
 save i(v1) v(vcc)
-tran 2p 15n 0 2p
+tran 5p 15n 0 5p
 let p = -v(vcc)*i(v1)
 meas tran pavg avg p from=10n to=15n
 let power_mw = pavg*1000

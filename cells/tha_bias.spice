@@ -94,9 +94,11 @@ XRNLF vcc vcnl gnd rppd w=0.5u l=112.95u
 XMNL vcnl vcnl nl_s gnd sg13_lv_nmos w=2u l=0.5u ng=1
 XRNLB nl_s gnd gnd rppd w=0.5u l=19.42u
 
-* ---- vcas = VCC - 0.30 V: 315 uA (11 fingers) in 961 ohm ----
-* < 1 k so that 25 uA of base current moves vcas by 23 mV
-XRVC vcc vcas gnd rppd w=2u l=7.17u
+* ---- vcas = VCC - 0.32 V: 315 uA (11 fingers) in 1.01 k ----
+* about 1 k so that 25 uA of base current moves vcas by 25 mV; VCC - 0.32 V
+* splits the Vcb window between the input pairs (input peak) and their
+* cascodes (RL node in hold): about -0.19 V each at typ (vce bench)
+XRVC vcc vcas gnd rppd w=2u l=7.56u
 * 6.99 k puts the mirror drain at ~0.8 V typ, 0.5 V at 2.97 V, 1.2 V at 3.63 V
 XRVCS vcas vc_d gnd rppd w=0.5u l=13.48u
 XMVC vc_d iref gnd gnd sg13_lv_nmos w=143u l=2u ng=11

@@ -5,7 +5,7 @@
 * gain and, crossed, cancels the main pair's: to leading order when
 * Im/Wm^4 = Ic/Wc^4, trimmed at full scale by the large-signal sweep of
 * design/inbuf_perturbation.py (finding R8 of the design review).
-* Both pairs are cascoded by npn13G2 on vcas (VCC - 0.30 V), so the RL node
+* Both pairs are cascoded by npn13G2 on vcas (VCC - 0.32 V), so the RL node
 * swing and the hold-phase drop do not reach the pairs' collectors.
 * The 2 x 50 ohm termination sits across inp/inn, its centre tap decoupled.
 *
@@ -35,7 +35,7 @@ XRc2n e2n i_comp gnd rppd w=2u l=3.08u
 
 
 * ---- cascodes: Nx=3 for 3.54 mA (1.2 mA an emitter, 1.6 mA at the peak);
-* ---- base on vcas = VCC - 0.30 V, so the pairs' Vcb stays near -0.1 V at the
+* ---- base on vcas = VCC - 0.32 V, so the pairs' Vcb stays near -0.19 V at the
 * ---- input peak and the cascode's Vcb in hold near -0.2 V.
 XQ3p rln vcas c1p gnd npn13G2 Nx=3
 XQ3n rlp vcas c1n gnd npn13G2 Nx=3

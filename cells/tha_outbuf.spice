@@ -12,14 +12,14 @@
 *           nears triode at the swing peaks and gave HD3 = -62 dBc.  RC hangs from
 *           the shared diode node d (one Vbe below vcc) and closes the gain:
 *           RV || RC || 2*RA || ro(M1) = 0.6 k, gain 2.2 at the outputs.
-*   CMFB    Q5/Q6 with the M3/M4 mirror hold the collector common mode at d - 0.075 V
-*           (tap RT1/RT2), so that Vcb(Q1,Q2) = 0.23..0.26 V at DC at every corner
+*   CMFB    Q5/Q6 with the M3/M4 mirror hold the collector common mode at d - 0.045 V
+*           (tap RT1/RT2), so that Vcb(Q1,Q2) = 0.26..0.29 V at DC at every corner
 *           (Vce 1.08 V typ, 1.01..1.13 V): the level tracks Vbe, not the tail
 *           current, the rppd sheet or the pmos threshold.  An open-loop pmos bias would move the
 *           collectors by +/-0.15 V over corners; the budget is +/-0.035 V
 *           (Vcb >= -0.1 V with +/-0.29 V of Vcb swing, Vce <= 1.5 V at -20 C).
 *   QF1/2   emitter followers on a rail one Vbe below vcc (QR), Vce 0.95 V typ;
-*           outp/outn = VCC - 2 Vbe - 0.075 V (1.52 V typ), pulled down by i_ofp/i_ofn.
+*           outp/outn = VCC - 2 Vbe - 0.045 V (about 1.55 V typ), pulled down by i_ofp/i_ofn.
 *
 * Sink ports (current flows from the port into the bias block, which adds any
 * series rppd or cascode it needs; the ports here are the nets themselves):
@@ -47,7 +47,7 @@ XM2 c2 x vcc vcc sg13_lv_pmos w=20u l=0.3u ng=4 m=1   ; matched to M1
 * --- common-mode feedback ----------------------------------------------------
 XRA1 c1 s gnd rppd w=0.5u l=19.19u     ; 10 k: senses the collector common mode, loads the gain by 6 % only
 XRA2 c2 s gnd rppd w=0.5u l=19.19u     ; matched to RA1
-XRT1 d r gnd rppd w=0.5u l=7.13u       ; 3.8 k: 20 uA * 3.8 k = 75 mV: the collectors' target below d
+XRT1 d r gnd rppd w=0.5u l=4.22u       ; 2.3 k: 20 uA * 2.3 k = 45 mV: the collectors' target below d (75 mV put the pair at Vcb -0.12 V in the clocked run)
 XRT2 r ce gnd rppd w=0.5u l=73.68u     ; 38 k: taps Vbe(Q6) / 38 k = 20 uA, independent of VCC
 XQ5 g3 s ce gnd npn13G2 Nx=1           ; error pair, 25 uA a side: smallest device, least load on s
 XQ6 x r ce gnd npn13G2 Nx=1            ; matched to Q5
@@ -61,6 +61,9 @@ XQR2 vcc vcc rail gnd npn13G2 Nx=10    ;   for follower Vcb >= -0.2 V at the pea
 XCR rail vcc cap_cmim w=30u l=30u      ; 1.35 pF: supplies the followers' load-charging current peaks
 XQF1 rail c2 outp gnd npn13G2 Nx=4     ; 0.75 mA an emitter; Nx=4 for 8 mA peaks into the sampler (2 mA an emitter) and less self-heating
 XQF2 rail c1 outn gnd npn13G2 Nx=4     ; matched to QF1
+* --- output shunt capacitors ------------------------------------------------
+XCOP outp gnd cap_cmim w=20u l=20u     ; 0.6 pF: takes the ADC gate's turn-off charge at the sampling instant (the
+XCON outn gnd cap_cmim w=20u l=20u     ;   glitch fell 2.5x, HD3 -56 -> -62 dBc, see docs/failures.md); follower re x 0.8 pF is 7 ps
 VSFP outp i_ofp 0                      ; strap: the pull-down port is the outp net (a wire in layout)
 VSFN outn i_ofn 0                      ; strap: the pull-down port is the outn net
 .ends tha_outbuf

@@ -2,15 +2,18 @@
 * Track: ck_t high, Q_t draws i_sw (1.5 mA) through QF from the hold node,
 * QF follows its base, fed from the RL node through RB.
 * Hold: ck_h high, Q_h draws i_sw through RL + RB via its cascode Q_hc, which
-* drops QF's base by D = i_sw (RL + RB) = 0.75 V: QF turns off and Ch holds.
+* drops QF's base by D = i_sw (RL + RB) = 0.60 V: QF turns off and Ch holds.
 * Q_hc (base on vcas_h = VCC - 0.88 V) keeps Q_h's Vce under BVCEO in track
 * (finding R1 of the design review).
 * Ports: rl is this side's RL node, rlo the opposite one (CFF), h the hold node.
 .subckt tha_sef vcc gnd rl rlo ck_t ck_h vcas_h i_sw h
-* ---- RB: 2u x 2.96u rppd = 417 ohm; with RL (83 ohm) D = 1.5 mA x 500 = 0.75 V,
-* ---- enough that QF's forward Vbe in hold stays about 0.2 V at 85 C with the
-* ---- largest input change in one hold phase (0.135 V).
-XRB rl b gnd rppd w=2u l=2.96u
+* ---- RB: 2u x 2.18u rppd = 317 ohm; with RL (83 ohm) D = 1.5 mA x 400 = 0.60 V:
+* ---- QF's forward Vbe in hold stays under about 0.39 V at 27 C with the largest
+* ---- input change in one hold phase (0.135 V): under 0.1 nA into Ch, some
+* ---- 0.1 uV over a hold phase; and QF's base in hold, with its undershoot at
+* ---- the hold edge, stays within 0.2 V below vcas_h, Q_hc's Vcb rule
+* ---- (0.75 V put Q_hc at Vcb -0.35 V, 0.675 V at -0.27 V: docs/failures.md)
+XRB rl b gnd rppd w=2u l=2.18u
 * ---- QF: Nx=3, 0.5 mA an emitter in track; a tracking step of 0.135 V through
 * ---- re + Rs (27 ohm) asks about 5 mA at its peak, 1.7 mA an emitter.
 XQF vcc b e gnd npn13G2 Nx=3

@@ -68,7 +68,7 @@ def deck():
         "Rsn sn inn 50",
         "Vckt ck_t 0 {vdd-1.60}",
         "Vckh ck_h 0 {vdd-1.95}",
-        "Vcas vcas 0 {vdd-0.30}",
+        "Vcas vcas 0 {vdd-0.32}",
         "Vcash vcas_h 0 {vdd-0.88}",
         "Im i_main 0 6m",
         "Ic i_comp 0 1.08m",

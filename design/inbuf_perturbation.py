@@ -104,7 +104,7 @@ def sweep_deck():
         ".include header.spice",
         f".include {ROOT}/cells/tha_inbuf.spice",
         "V1 vcc 0 {vdd}",
-        "Vcas vcas 0 {vdd-0.30}",
+        "Vcas vcas 0 {vdd-0.32}",
         "Ep inp cm d 0 0.5",
         "En inn cm d 0 -0.5",
         "Vcm cm 0 {vdd-1.25}",

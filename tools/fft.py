@@ -20,8 +20,11 @@ linearly interpolated, at that instant:
 
 taking the first n track edges later than `settle`.
 
-Hold check: the output must be flat where it is sampled.  With
-d_k = vout(t_k) - vout(t_k - 150 ps) (still inside the 500 ps hold phase),
+Hold check: the output must be flat in the hold phase before it is sampled.
+The span checked ends 50 ps ahead of the instant, before the ADC gate's own
+turn-off edge (which kicks the output at the instant itself).  With
+d_k = vout(t_k - 50 ps) - vout(t_k - 200 ps) (inside the 500 ps hold phase,
+after the gate's turn-on kick has settled),
 
     rms(d) <= hold_tol * rms(x - mean(x)),    hold_tol = 5 %
 
@@ -57,7 +60,8 @@ import sys
 import numpy as np
 
 PROG = "fft.py"
-LOOKBACK = 150e-12  # hold check: compare with vout this long before the instant
+LOOKBACK = 150e-12  # hold check: the span over which the held output must stay flat
+GUARD = 50e-12  # hold check: the span ends this long before the instant, ahead of the gate's edge
 HOLD_TOL = 0.05  # hold check: allowed rms(d) over the samples' rms
 HARMONICS = range(2, 10)  # THD sums harmonics 2..9
 FLOOR = 1e-30  # power ratios are floored here (-300 dB), never log10(0)
@@ -149,7 +153,8 @@ def track_edges(t, vclk):
     return t[i] - vclk[i] * (t[i + 1] - t[i]) / (vclk[i + 1] - vclk[i])
 
 
-def held_samples(t, vout, vclk, settle, n, before, lookback=LOOKBACK, hold_tol=HOLD_TOL):
+def held_samples(t, vout, vclk, settle, n, before, lookback=LOOKBACK, hold_tol=HOLD_TOL,
+                 guard=GUARD):
     """The n held samples: vout at (track edge - before), first n edges after settle."""
     t = np.asarray(t, dtype=float)
     vout = np.asarray(vout, dtype=float)
@@ -173,19 +178,21 @@ def held_samples(t, vout, vclk, settle, n, before, lookback=LOOKBACK, hold_tol=H
             f" (record ends at {t[-1]:g} s)"
         )
     instants = edges[:n] - before
-    if instants[0] - lookback < t[0]:
+    if instants[0] - guard - lookback < t[0]:
         raise RecordError(
             f"first sampling instant {instants[0]:g} s is too close to the record start {t[0]:g} s"
         )
 
     samples = np.interp(instants, t, vout)
-    earlier = np.interp(instants - lookback, t, vout)
-    moved = math.sqrt(np.mean((samples - earlier) ** 2))
+    late = np.interp(instants - guard, t, vout)
+    earlier = np.interp(instants - guard - lookback, t, vout)
+    moved = math.sqrt(np.mean((late - earlier) ** 2))
     size = math.sqrt(np.mean((samples - samples.mean()) ** 2))
     if moved > hold_tol * size:
         raise NotHeldError(
             f"samples are not held: vout moves {moved:.4g} V rms over the {lookback * 1e12:g} ps"
-            f" before each instant, over {hold_tol:.0%} of the samples' {size:.4g} V rms"
+            f" ending {guard * 1e12:g} ps before each instant, over {hold_tol:.0%} of the samples'"
+            f" {size:.4g} V rms"
             " (clock edge swapped?)"
         )
     return samples

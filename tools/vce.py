@@ -13,6 +13,8 @@ more), and prints, over every time step:
   vce_max_v      largest v(c) - v(e) of any npn13G2 (the specification's row)
   vcb_min_v      lowest v(c) - v(b) of any npn13G2 while it conducts
                  (Ic above 10 uA an emitter)
+  ob_vcb_min_v   the same for the output pair alone (its rule is -0.1 V:
+                 its base current is the droop)
   veb_rev_max_v  largest reverse v(e) - v(b) of any npn13G2
   ic_peak_ma     largest collector current an emitter (Ic / Nx)
   lv_vds_max_v   largest |Vds| of any sg13_lv transistor
@@ -35,6 +37,7 @@ NPN = "npn13g2"
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_IC = 10e-6  # A an emitter: below this a junction's bias is moot
 CONDUCTING_VGS = 0.35  # V: an lv transistor below this is off
+OUTPUT_PAIR = ("xdut.xob.xq1", "xdut.xob.xq2")  # tha_outbuf's degenerated pair
 
 
 def fail(msg):
@@ -135,14 +138,14 @@ def deck(devices, netlist, header):
         if kind == "npn":
             saves.add(f"@q.{name}.qnpn13g2[ic]")
     out.append("save " + " ".join(sorted(saves)))
-    out.append("tran 2p 31n 0 2p")
+    out.append("tran 5p 31n 0 5p")
     for i, (kind, name, nodes, nx) in enumerate(devices):
         if kind == "npn":
             c, bb, e = (v(n) for n in nodes)
             ic = f"@q.{name}.qnpn13g2[ic]"
             out += [
                 f"let d{i}a = vecmax({c}-{e})",
-                f"let d{i}b = vecmin(({c}-{bb}) + 100*({ic} < {CONDUCTING_IC * nx}))",
+                f"let d{i}b = vecmin(({c}-{bb}) + 100*({ic} lt {CONDUCTING_IC * nx:.4g}))",
                 f"let d{i}c = vecmax({e}-{bb})",
                 f"let d{i}d = vecmax({ic})*1000/{nx}",
                 f'echo "NPN {name} $&d{i}a $&d{i}b $&d{i}c $&d{i}d"',
@@ -153,7 +156,7 @@ def deck(devices, netlist, header):
             vds, vgs = f"{sign}({d}-{s})", f"{sign}({g}-{s})"
             out += [
                 f"let d{i}a = vecmax({vds})",
-                f"let d{i}b = vecmin({vds} + 100*({vgs} < {CONDUCTING_VGS}))",
+                f"let d{i}b = vecmin({vds} + 100*({vgs} lt {CONDUCTING_VGS}))",
                 f"let d{i}c = vecmax({vgs})",
                 f'echo "LV {name} $&d{i}a $&d{i}b $&d{i}c"',
             ]
@@ -186,7 +189,8 @@ def main():
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", path], cwd=run, stdout=f, stderr=subprocess.STDOUT)
     text = open(log).read()
-    if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M | re.I):
+    if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses|no such",
+                                       text, re.M | re.I):
         fail(f"ngspice failed (exit {r.returncode}); see {log}")
     rows = {}
     for line in text.splitlines():
@@ -212,6 +216,10 @@ def main():
         ("veb_rev_max_v", pick(npn_rows, 2, max)),
         ("ic_peak_ma", pick(npn_rows, 3, max)),
     ]
+    ob_rows = [(k, x) for k, x in npn_rows if k in OUTPUT_PAIR]
+    if len(ob_rows) != len(OUTPUT_PAIR):
+        fail(f"the output pair {OUTPUT_PAIR} is not in the netlist")
+    figs.append(("ob_vcb_min_v", pick(ob_rows, 1, min)))
     if lv_rows:
         figs += [
             ("lv_vds_max_v", pick(lv_rows, 0, max)),

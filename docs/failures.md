@@ -1,0 +1,81 @@
+# Design failures
+
+One note for each design failure met, with its cause and its fix. Attempts at
+a missed limit are numbered, with what was changed and the figure after; the
+run that made each figure is named.
+
+## F1. Bias block: sg13_hv cascodes where only sg13_lv belongs
+
+- Seen: the first cut of tha_bias put sg13_hv_nmos cascodes on i_ck, i_ofp
+  and i_ofn, whose ports span more than one lv device's 0.3 to 1.5 V window
+  over the corners.
+- Cause: the device list of the first issue allows sg13_hv only in the bench's
+  ADC load.
+- Fix: small, dense sg13_lv_nmos cascodes on the ground-referenced line vcnl,
+  with an rppd above the i_ck one. At typ every lv drain is inside its window
+  (vce bench). Over the corners the output followers' sinks still span more
+  than one window: left for the corner issue (signoff/pending).
+
+## F2. Input main sink: output conductance above its aim
+
+- Seen: the i_main sink (sg13_lv_nmos, L 2 um) has 1.35 mS of output
+  conductance and, at 2 fin, 8.8 mS of admittance (its drain capacitance),
+  against an aim of 0.1 mS (finding R6 of the design review).
+- Cause: the lv device's Early voltage stays under about 8 V at any length, and
+  there is no headroom for a cascode at slow_cold.
+- Effect measured, not assumed: tha_core in hold with ideal sinks gave
+  -84.5 dBc on the hold nodes, with tha_bias -81.7 dBc (typ, 128 held samples,
+  scratch runs of the core with an ideal clock). The perturbation script's
+  estimate of the tail-bounce term is -82 dBc (design/inbuf_perturbation.py).
+- Fix: none needed at typ; the term stays in the HD3 budget.
+
+## F3. FFT hold check too tight for the feedthrough limit
+
+- Seen: with a 1 % limit, the hold check of tools/fft.py refused a synthetic
+  record whose hold-mode feedthrough sits at the specification's -30 dB.
+- Cause: feedthrough moves the held output by 1.4 % of its rms over the 150 ps
+  that the check looks back.
+- Fix: the limit is 5 %; a swapped clock edge moves it by about 45 %, which
+  the test of the swapped edge still catches.
+
+## F4. Output buffer: collector level with an open-loop pmos bias
+
+- Seen: the output pair's collectors moved by about +/-0.15 V over supply,
+  sheet resistance and threshold corners, against a +/-35 mV window for
+  Vcb >= -0.1 V and Vce <= 1.5 V (block runs of tha_outbuf with ideal sinks).
+- Cause: the pmos current and the rppd loads do not track the pair's Vbe.
+- Fix: a small common-mode loop holds the collectors 75 mV below the
+  diode-connected level node; the pair's DC Vcb stays 0.23 to 0.26 V at every
+  corner in those block runs.
+
+## F5. Output buffer: pmos carrying the whole collector current
+
+- Seen: HD3 of the output stage alone -62 dBc at full scale (block run).
+- Cause: the pmos near triode at the low end of the collector swing.
+- Fix: an rppd from vcc carries most of the current and the pmos only trims;
+  -67.7 dBc after (block run at typ, 0.36 Vppd in).
+
+## F6. Clock buffer: follower Vce at cold
+
+- Seen: the low-phase clock follower reached Vce 1.55 V at -20 C.
+- Cause: follower collectors straight on vcc.
+- Fix: the followers' collectors share a rail 0.15 V below vcc (64 ohm, 600 fF).
+
+## F7. Output buffer: rail diode stalls the solver
+
+- Seen: ngspice stopped with "timestep too small" on one 16-emitter diode.
+- Fix: two 10-emitter devices in parallel.
+
+## F8. Hold-mode HD3 set by the ADC gate's turn-off charge
+
+- Seen: hd3_dbc = -52.96 dBc at typ (signoff sim hd3 --corner typ, first whole
+  circuit, before the fix), with the hold nodes themselves at -85 dBc.
+- Cause: the held sample is read from outp - outn at the instant the ADC's
+  gate turns off; the transmission gate's channel charge and gate coupling
+  kick the outputs by about 13 % of the signal just then, and not linearly.
+  Scratch runs at typ, 40 held samples fitted: the whole circuit -55.9 dBc;
+  without the ADC load, or with its gate held on, -69 dBc; with self-heating
+  off -56.9 dBc, so the kick, not the heat tail, sets it.
+- Fix: 0.6 pF cap_cmim from each output to gnd in tha_outbuf, which takes the
+  charge: -62.4 dBc in the same scratch run (0.3 pF -62.3, 1.0 pF -63.6,
+  1.5 pF -64.8); track bandwidth 4.80 GHz with no peaking after.
