@@ -1,0 +1,61 @@
+Design review of the plan, second round: the cases that held
+=============================================================
+
+The second review read the plan and the specification without simulating.
+Each case below held for the plan as written. For each: what it says, the
+shortest simulation that shows it on the circuit as built, what was done, and
+the row that keeps it. Figures are from ``signoff run
+signoff/beiholdstage.toml`` on commit c76076a (schematic), here "the run".
+
+Case 1: the output pair's load drop and a 2 Vbe level shift do not fit
+-----------------------------------------------------------------------
+
+At gain 2.2 the output pair's load needs about 0.83 V of drop at 1.5 mA, and
+a diode or Vbe multiplier in series takes another Vbe, which leaves the pair
+saturated; a plain resistor works at typ but no longer tracks Vbe, and the
+pair's Vcb falls past -0.1 V at the hot corners.
+
+Done: the load is split. An rppd from vcc carries most of the DC current, an
+sg13_lv pmos trims the rest, a resistor from a node one diode below vcc closes
+the gain, and a small common-mode loop holds the collectors 45 mV below that
+node, so their level follows one Vbe and not the rppd sheet, the tail current
+or the pmos threshold (tha_outbuf; docs/failures.md, F4 and F5).
+
+Shown by: the vce bench's ``ob_vcb_min_v``, the project's row ``ob_vcb_min``
+(at least -0.1 V, every corner). The run: -0.091 V at typ, -0.056 to -0.090 V
+at fast_cold, fast_hot and slow_hot, and -0.130 V at slow_cold, where the
+clocked ADC load's kick adds to the signal swing. Fixed at typ; slow_cold is on
+the pending list for the corner issue.
+
+Case 2: a series rppd cannot keep the output followers' sinks in the lv window
+------------------------------------------------------------------------------
+
+The output level spans about 1.5 V over the corners, wider than the 1.2 V
+window of an sg13_lv drain; a resistor only shifts it.
+
+Done: the sinks i_ofp and i_ofn are an lv mirror under an lv cascode whose
+gate sits on a ground-referenced line (vcnl in tha_bias), as the case
+suggested.
+
+Shown by: the vce bench's ``lv_vds_max_v`` and ``lv_vds_min_v``, the project's
+rows ``lv_vds_max`` and ``lv_vds_min`` (every corner). The run: 1.32 V at typ;
+1.69 V at fast_hot on that cascode, so one cascode does not close it either.
+Still open, on the pending list with the figure: the corner issue needs a gate
+bias that follows the output level, or a second device in the stack.
+
+Case 3: a model with a cubic fitted at full scale mispredicts SFDR at other amplitudes
+--------------------------------------------------------------------------------------
+
+The input buffer keeps part of its cubic term to cancel the higher orders at
+0.8 Vppd, so its third harmonic goes roughly as c A^2 (1 - A^2); a cubic
+fitted at full scale sees almost none of it and misses the total at 0.4 Vppd
+by 6 dB or more.
+
+The core bench already shows the shape: tha_core alone in track gives
+-84.0 dBc at 0.8 Vppd and -82.0 dBc at 0.4 Vppd at typ (the run), so the
+buffer's distortion does not fall with amplitude as a cubic would.
+
+Not built yet: the model is the third issue's. Its rule stands in its pending
+entry: a fifth-order term or an alpha3 table against amplitude, fitted from
+block runs at several amplitudes, and a project row comparing model and
+transistors at 0.4 Vppd as well as at full scale.
