@@ -12,7 +12,7 @@ beiholdstage hd3: hold-mode HD3 at full scale (0.8 Vppd), 476.5625 MHz, 1 GS/s
 Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})
 Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})
 .options method=gear reltol=1e-4
-* reltol 1e-4 and a 5 ps largest step: in the sweep of finding R10 (docs/review.md)
+* reltol 1e-4 and a 5 ps largest step: in the sweep of finding R10 (the review table, R10)
 * hd3_dbc moved under 0.5 dB against 1e-4 and 1 ps, in 40 % of the time
 .control
 save v(outp) v(outn) v(clkp) v(clkn) v(xdut.ck_t) v(xdut.ck_h)

@@ -16,8 +16,9 @@
 XRt1 inp ctap gnd rppd w=8u l=1.28u
 XRt2 ctap inn gnd rppd w=8u l=1.28u
 XCt ctap gnd cap_cmim w=36u l=36u
-* ---- main pair: 3 mA a side on Nx=3 (1 mA an emitter, near peak fT in the
-* ---- fT table; 1.5 mA an emitter at the full-scale peak, under 2.5 mA).
+* ---- main pair: 3 mA a side on Nx=3 (1 mA an emitter: 302 GHz in
+* ---- design/ft_table.csv, row 1.000; 1.5 mA an emitter at the full-scale
+* ---- peak, 328 GHz, under the 2.5 mA rule).
 * ---- Wm = Im Rm + VT = 0.40 V: modulation 0.2/0.4 = 0.5 at full scale.
 XQ1p c1p inp e1p gnd npn13G2 Nx=3
 XQ1n c1n inn e1n gnd npn13G2 Nx=3
@@ -25,7 +26,10 @@ XQ1n c1n inn e1n gnd npn13G2 Nx=3
 XRm1p e1p i_main gnd rppd w=4u l=1.51u
 XRm1n e1n i_main gnd rppd w=4u l=1.51u
 * ---- comp pair: 0.54 mA a side on Nx=1 (0.95 mA peak). Wc = 0.26 V, so
-* ---- Ic = Im (Wc/Wm)^4 = 0.54 mA; gain cost (Wc/Wm)^3 = 0.27.
+* ---- Ic = Im (Wc/Wm)^4 = 0.54 mA; gain cost (Wc/Wm)^3 = 0.27. The tail
+* ---- i_comp = 1.08 mA is the full-scale minimum of the large-signal sweep
+* ---- (design/inbuf_perturbation.csv: -93 dBc static at 1.08 mA, against the
+* ---- perturbation's cubic null at 0.99 mA).
 XQ2p c1n inp e2p gnd npn13G2 Nx=1
 XQ2n c1p inn e2n gnd npn13G2 Nx=1
 * Rc 2u x 3.08u rppd = 433 ohm

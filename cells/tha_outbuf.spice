@@ -63,7 +63,7 @@ XQF1 rail c2 outp gnd npn13G2 Nx=4     ; 0.75 mA an emitter; Nx=4 for 8 mA peaks
 XQF2 rail c1 outn gnd npn13G2 Nx=4     ; matched to QF1
 * --- output shunt capacitors ------------------------------------------------
 XCOP outp gnd cap_cmim w=20u l=20u     ; 0.6 pF: takes the ADC gate's turn-off charge at the sampling instant (the
-XCON outn gnd cap_cmim w=20u l=20u     ;   glitch fell 2.5x, HD3 -56 -> -62 dBc, see docs/failures.md); follower re x 0.8 pF is 7 ps
+XCON outn gnd cap_cmim w=20u l=20u     ;   glitch fell 2.5x, HD3 -56 -> -62 dBc, Design failures, F8); follower re x 0.8 pF is 7 ps
 VSFP outp i_ofp 0                      ; strap: the pull-down port is the outp net (a wire in layout)
 VSFN outn i_ofn 0                      ; strap: the pull-down port is the outn net
 .ends tha_outbuf

@@ -12,7 +12,7 @@
 * ---- input change in one hold phase (0.135 V): under 0.1 nA into Ch, some
 * ---- 0.1 uV over a hold phase; and QF's base in hold, with its undershoot at
 * ---- the hold edge, stays within 0.2 V below vcas_h, Q_hc's Vcb rule
-* ---- (0.75 V put Q_hc at Vcb -0.35 V, 0.675 V at -0.27 V: docs/failures.md)
+* ---- (0.75 V put Q_hc at Vcb -0.35 V, 0.675 V at -0.27 V: Design failures, F9)
 XRB rl b gnd rppd w=2u l=2.18u
 * ---- QF: Nx=3, 0.5 mA an emitter in track; a tracking step of 0.135 V through
 * ---- re + Rs (27 ohm) asks about 5 mA at its peak, 1.7 mA an emitter.
@@ -21,7 +21,9 @@ XQF vcc b e gnd npn13G2 Nx=3
 * ---- (RL + RB)/wT = 0.27 nH against Ch; Q <= 0.7 (finding R7)
 XRs e h gnd rsil w=4u l=2u
 * ---- Ch: 0.8 pF as four 0.2 pF cap_cmim units (11.5u square), for a
-* ---- common-centroid array; sized by design/hold_cap.py
+* ---- common-centroid array. design/hold_cap.csv: 50.6 dB of SNR and a 5.5 GHz
+* ---- core bandwidth at 0.8 pF; 58 dB is not reached up to 3.2 pF (1.4 GHz),
+* ---- since the noise is RB's and the buffer's: Ch is set by bandwidth
 XCh1 h gnd cap_cmim w=11.5u l=11.5u
 XCh2 h gnd cap_cmim w=11.5u l=11.5u
 XCh3 h gnd cap_cmim w=11.5u l=11.5u

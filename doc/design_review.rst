@@ -19,7 +19,7 @@ Done: the load is split. An rppd from vcc carries most of the DC current, an
 sg13_lv pmos trims the rest, a resistor from a node one diode below vcc closes
 the gain, and a small common-mode loop holds the collectors 45 mV below that
 node, so their level follows one Vbe and not the rppd sheet, the tail current
-or the pmos threshold (tha_outbuf; docs/failures.md, F4 and F5).
+or the pmos threshold (tha_outbuf; Design failures, F4 and F5).
 
 Shown by: the vce bench's ``ob_vcb_min_v``, the project's row ``ob_vcb_min``
 (at least -0.1 V, every corner). The run: -0.091 V at typ, -0.056 to -0.090 V

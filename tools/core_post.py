@@ -15,29 +15,27 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+from wrdata import read_record  # noqa: E402
+
+PROG = "core_post.py"
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fft import spectrum_figures  # noqa: E402
 
 N, CYCLES, SETTLE, TS = 128, 61, 10e-9, 1e-9
 
 
 def fail(msg):
-    print(f"core_post.py: error: {msg}", file=sys.stderr)
-    sys.exit(2)
+    wrdata.fail(PROG, msg)
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "core.dat")
-    try:
-        d = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as e:
-        fail(f"cannot read {path}: {e}")
-    if d.shape[1] != 4 or d.shape[0] < 100 or not np.all(np.isfinite(d)):
-        fail(f"{path}: expected four finite columns (t, full, t, half)")
+    d = read_record(PROG, "core.dat", 4, "t, full, t, half")
     t = d[:, 0]
     grid = SETTLE + TS * np.arange(N)
-    if np.any(np.diff(t) <= 0) or t[0] > grid[0] or t[-1] < grid[-1]:
-        fail(f"{path}: time is not increasing or does not cover the record")
+    if t[0] > grid[0] or t[-1] < grid[-1]:
+        fail("core.dat does not cover the record")
     full = spectrum_figures(np.interp(grid, t, d[:, 1]), CYCLES)
     half = spectrum_figures(np.interp(grid, t, d[:, 3]), CYCLES)
     print(f"core_hd3_fs_dbc = {full['hd3_dbc']:.3f}")

@@ -14,10 +14,15 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+from wrdata import read_record  # noqa: E402
+
+PROG = "droop.py"
+
 
 def fail(msg):
-    print(f"droop.py: error: {msg}", file=sys.stderr)
-    sys.exit(2)
+    wrdata.fail(PROG, msg)
 
 
 def phase_droop(t, v, k):
@@ -30,17 +35,8 @@ def phase_droop(t, v, k):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "droop.dat")
-    try:
-        d = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as e:
-        fail(f"cannot read {path}: {e}")
-    if d.shape[0] < 100 or d.shape[1] != 2 or not np.all(np.isfinite(d)):
-        fail(f"{path}: expected two finite columns (time, v(hp)-v(hn))")
+    d = read_record(PROG, "droop.dat", 2, "time, v(hp)-v(hn)")
     t, v = d[:, 0], d[:, 1]
-    if np.any(np.diff(t) <= 0):
-        fail(f"{path}: time is not increasing")
     pos = [phase_droop(t, v, k) for k in range(10, 15)]
     neg = [phase_droop(t, v, k) for k in range(25, 30)]
     print(f"droop_pos_mv = {1e3 * max(pos):.4f}")

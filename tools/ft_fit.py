@@ -16,14 +16,19 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+from wrdata import read_record  # noqa: E402
+
+PROG = "ft_fit.py"
+
 FIN = 61e9 / 128
 T0 = 11.5e-9
 T1 = T0 + 8 / FIN
 
 
 def fail(msg):
-    print(f"ft_fit.py: error: {msg}", file=sys.stderr)
-    sys.exit(2)
+    wrdata.fail(PROG, msg)
 
 
 def fin_amplitude(t, v):
@@ -38,19 +43,10 @@ def fin_amplitude(t, v):
 
 
 def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "ft.dat")
-    try:
-        d = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as e:
-        fail(f"cannot read {path}: {e}")
-    if d.shape[1] != 4 or d.shape[0] < 100 or not np.all(np.isfinite(d)):
-        fail(f"{path}: expected four finite columns (t, hold, t, track)")
+    d = read_record(PROG, "ft.dat", 4, "t, hold, t, track")
     t = d[:, 0]
-    if np.any(np.diff(t) <= 0) or not np.allclose(t, d[:, 2]):
-        fail(f"{path}: time is not increasing or the columns disagree")
     if t[0] > T0 or t[-1] < T1:
-        fail(f"{path}: the record does not cover {T0:.3g}..{T1:.3g} s")
+        fail(f"ft.dat does not cover {T0:.3g}..{T1:.3g} s")
     hold = fin_amplitude(t, d[:, 1])
     track = fin_amplitude(t, d[:, 3])
     if track <= 0:

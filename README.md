@@ -39,7 +39,7 @@ includes. Each device carries the reason for its size beside it.
 
 Schematic netlist. Every figure here is from one run: `signoff run
 signoff/beiholdstage.toml` on commit c76076a (the circuits and benches as
-they stand; later commits add documents only), 9 min 53 s on 8 cores; its
+they stand; later commits change documents and comments only), 9 min 53 s on 8 cores; its
 report is build/signoff/beiholdstage/report.json and spec/table.md. Worst
 means the worst of the five corners; mismatch rows run at typ with fixed
 seeds.
@@ -95,6 +95,6 @@ On a fresh machine, from the project's root:
 | tools/ | fft.py (held-output FFT, the hd3 bench's post), vce.py (the device-rule command bench), and the posts of the droop, feedthrough and core benches |
 | design/ | ft_table.py, gmid_table.py (sizing tables, CSVs generated and committed), inbuf_perturbation.py, hd3_budget.py, hold_cap.py, each with its generated CSV |
 | tests/ | pytest tests of the FFT; tests/cases/ the inputs the project writes |
-| signoff/ | the configuration, the locked limits (an equal copy of the lead's lock) and pending |
+| signoff/ | the configuration, the locked limits (an unchanged copy of the specification's locked table) and pending |
 | docs/ | review.md (findings R1 to R10 and their runs), failures.md (each design failure, cause, fix) |
 | doc/ | design_review.rst (the cases of the second review of the plan) |

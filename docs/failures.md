@@ -79,3 +79,40 @@ run that made each figure is named.
 - Fix: 0.6 pF cap_cmim from each output to gnd in tha_outbuf, which takes the
   charge: -62.4 dBc in the same scratch run (0.3 pF -62.3, 1.0 pF -63.6,
   1.5 pF -64.8); track bandwidth 4.80 GHz with no peaking after.
+
+## F9. The hold cascode Q_hc below its Vcb rule in hold
+
+- Seen: vce bench at typ (signoff sim vce --corner typ), Vcb of Q_hc -0.35 V
+  against the -0.2 V rule, at the start of each hold phase.
+- Cause: in hold QF's base sits D below the RL node, which itself drops by
+  i_sw RL and swings with the signal; at the hold edge the base undershoots a
+  further 0.07 V while Q_h's tail settles. vcas_h cannot move: Q_h's own Vcb
+  (-0.17 V) sits at the other side of the same window.
+- Attempts (each figure from signoff sim vce --corner typ):
+  1. D = 0.75 V (RB 417 ohm): Q_hc Vcb -0.350 V.
+  2. D = 0.675 V (RB 367 ohm): -0.266 V.
+  3. D = 0.60 V (RB 317 ohm): -0.181 V, met; Q_h -0.173 V. QF's forward Vbe
+     in hold rises to about 0.39 V at 27 C, under 0.1 nA into Ch; hd3 at typ
+     -63.0 dBc after (signoff sim hd3 --corner typ).
+
+## F10. Input pairs and their cascodes share one Vcb window
+
+- Seen: with vcas at VCC - 0.30 V, the input cascodes' Vcb reached -0.215 V
+  in hold (RL node low by i_sw RL and the signal) while the input pairs sat at
+  -0.171 V at the input peak (vce bench, typ).
+- Cause: the two Vcb add up to the RL node's lowest level less a Vbe and the
+  input's peak, -0.375 V at typ; vcas only shares it out.
+- Fix: vcas at VCC - 0.32 V: -0.199 V at typ (vce bench). The sum stays
+  -0.375 V, so the cold corners miss (-0.296 V at fast_cold in the sign-off
+  run): the corner issue needs a smaller hold drop on RL or a lower RL.
+
+## F11. Output pair's Vcb at typ with the clocked ADC load
+
+- Seen: -0.122 V against -0.1 V (vce bench at typ) with the collectors held
+  75 mV below their level node.
+- Cause: the ADC gate's kick at the outputs adds to the collector swing.
+- Fix: the common-mode loop's target at 45 mV below the node (RT1 2.3 k):
+  -0.091 V at typ with the pair's Vce at most 1.41 V. The cost shows at
+  fast_cold: the pair's Vce reaches 1.52 V there, over the 1.5 V design rule
+  though under the 1.6 V row (vce bench, signoff sim at typ and fast_cold);
+  left for the corner issue with the rest of the pair's window.

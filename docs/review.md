@@ -13,10 +13,10 @@ line says which.
 |---|---|---|---|---|
 | R1 | Q_h over BVCEO in track | Q_h cascoded (Q_hc on vcas_h, tha_sef); vce bench (tools/vce.py) at every corner, printing the device that sets each figure | the run, typ: Q_h Vce 1.14 V, Q_hc 1.47 V, Vcb -0.17 and -0.18 V; largest Vce 1.538 V on Q_t (rule 1.5 V by design, row 1.6 V); fast_cold: 1.653 V on Q_t, row missed | the switch's Vce at cold (Q_t tracks one Vbe less than its tail falls): pending |
 | R2 | one bias port fed two emitters | one sink a port (tha_bias: i_ckt, i_ckh, i_ofp, i_ofn apart); hd3 bench prints ck_track_v, ck_hold_v | the run, typ: ck_t - ck_h = +0.313 V in track, -0.314 V in hold; track_bw 4.77 GHz and feedthrough -57.8 dB at typ, so outp and outn are apart | |
-| R3 | output pair at the edge of avalanche and saturation | the pair's collectors held 45 mV below a one-Vbe level by a common-mode loop (tha_outbuf); droop bench prints each pair transistor's base current; ob_vcb_min row | the run: base currents 2.67 / 1.50 uA at typ (+full scale), 6.17 / 3.63 uA at slow_hot; droop 0.72 mV typ, 1.55 mV slow_hot; hd3 -63.0 dBc typ, -54.9 dBc slow_hot; output pair Vcb -0.091 V typ, -0.130 V slow_cold (missed, pending); Vce max 1.653 V at fast_cold is Q_t's, not the pair's | hd3 at slow_hot is 8 dB worse than typ; the pair's Vcb at slow_cold |
+| R3 | output pair at the edge of avalanche and saturation | the pair's collectors held 45 mV below a one-Vbe level by a common-mode loop (tha_outbuf); droop bench prints each pair transistor's base current; ob_vcb_min row | the run: base currents 2.67 / 1.50 uA at typ (+full scale), 6.17 / 3.63 uA at slow_hot; droop 0.72 mV typ, 1.55 mV slow_hot; hd3 -63.0 dBc typ, -54.9 dBc slow_hot; output pair Vcb -0.091 V typ, -0.130 V slow_cold (missed, pending); Vce max 1.653 V at fast_cold is Q_t's; the pair's own Vce is 1.41 V at typ and 1.52 V at fast_cold (vce bench, signoff sim on c76076a), over the 1.5 V design rule | hd3 at slow_hot is 8 dB worse than typ; the pair's Vcb at slow_cold and Vce at fast_cold |
 | R4 | SNR counted kT/C alone | design/hold_cap.py (.noise of tha_core for Ch 0.4 to 3.2 pF); snr bench at every corner | hold_cap.py at typ: 0.8 pF gives 50.6 dB, 14 times 2kT/Ch, 58 dB not reached up to 3.2 pF; the run: snr_db 49.6 dB typ, 48.4 to 50.8 dB over the corners (stretch, unmet, pending with its best figure) | levers: D, a hold current above the track current, the noise bandwidth |
 | R5 | hold nodes have no level in a static hold | every deck starts in track; the feedthrough deck holds statically for 18 ns and prints its Vce maximum (QF, Q_t) and the common-mode sag of hp + hn | the run: ft_vce_max_v 1.443 V typ, 1.549 V fast_cold; sag 44 mV typ, 114 mV slow_hot over the 17.8 ns | |
-| R6 | level windows without rppd, IS and driver tolerances; tail bounce | vce bench prints lv_vds_min_v; hd3 at slow_cold; a scratch run of the hd3 deck with the driver's common mode 50 mV low; the tail-bounce term in design/inbuf_perturbation.py | the run: lv_vds_min 0.579 V typ, 0.287 V slow_cold on a switch tail sink (missed, pending); hd3 -63.9 dBc at slow_cold. Scratch run, driver 50 mV low, 40 held samples fitted: -63.9 dBc typ, -65.4 dBc slow_cold. Tail bounce with the i_main sink's 8.8 mS at 2 fin: -82 dBc (perturbation script); tha_core in hold with the real bias against ideal sinks: -81.7 against -84.5 dBc (scratch run, docs/failures.md F2) | the sinks' windows at slow_cold |
+| R6 | level windows without rppd, IS and driver tolerances; tail bounce | vce bench prints lv_vds_min_v; hd3 at slow_cold; a scratch run of the hd3 deck with the driver's common mode 50 mV low; the tail-bounce term in design/inbuf_perturbation.py | the run: lv_vds_min 0.579 V typ, 0.287 V slow_cold on a switch tail sink (missed, pending); hd3 -63.9 dBc at slow_cold. Scratch run, driver 50 mV low, 40 held samples fitted: -63.9 dBc typ, -65.4 dBc slow_cold. Tail bounce with the i_main sink's 8.8 mS at 2 fin: -82 dBc (perturbation script); tha_core in hold with the real bias against ideal sinks: -81.7 against -84.5 dBc (scratch run, Design failures, F2) | the sinks' windows at slow_cold |
 | R7 | the switched follower rings | rsil damping in series with Ch, small RL + RB; track_bw prints peaking_db; vce prints ic_peak_ma | the run: peaking 0.0 dB at every corner (the gain is highest at 10 MHz); ic_peak 1.99 mA an emitter typ, 2.15 mA fast_cold (rule 2.5 mA), set by the clock follower; QF's own peak 1.07 mA an emitter typ, 1.18 mA fast_cold (vce bench, signoff sim at those corners on c76076a) | the down-step check at fast_cold is in the vce bench's run; no separate step deck yet |
 | R8 | the comp pair sized for the cubic null alone | design/inbuf_perturbation.py (perturbation null, then the static large-signal sweep at 0.8 Vppd); core_hd3 bench at 0.8 and 0.4 Vppd over the five corners (row core_hd3, at most -64 dBc) | perturbation null at 0.99 mA of comp tail, full-scale sweep lowest at 1.08 mA (-93 dBc static), which the cells use; the run: core -84.0 / -82.0 dBc (full / half) typ, -73.2 / -77.4 dBc fast_hot; the half-scale figure moves by +2.0 to -6.3 dB, neither the 6 dB of a cubic residue nor the 12 dB of a fifth-order one, since the frequency-dependent terms of the follower and cascodes are of the same size | hd3 at fast_hot is -62.8 dBc in the run |
 | R9 | one column of magnitudes for the HD3 split | design/hd3_budget.py: each stage's HD3 as a complex figure (alpha1, alpha3) at full scale and 476.5625 MHz, against the architecture's allocation | at typ (scratch runs of the script): input buffer -76.6 dBc, SEF in track -76.5, output stage -67.3 (allocation -70: over by 2.7 dB), sampling and kickback -76.9; held total -64.1 dBc (40 held samples fitted), -63.0 dBc by the 128-point FFT of the run | the model's agreement (model_hd3), and its repeat with the comp ratio detuned, wait for the model |
