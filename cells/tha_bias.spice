@@ -30,7 +30,7 @@
 * from vcc carrying a mirrored ~310 / ~370 uA, mirror drain behind an rppd.
 *
 * Overhead from vcc (typ): iref 100 uA + vcas 315 + vcas_h 372
-* + vcnl 40 uA = 0.83 mA; 23.9 mA typ with the sinks.
+* + vcnl 40 uA + vcno 100 uA = 0.93 mA; 24 mA typ with the sinks.
 
 .subckt tha_bias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob i_ofp i_ofn
 
@@ -65,14 +65,29 @@ XMOB i_ob iref gnd gnd sg13_lv_nmos w=1339u l=2u ng=103
 XMCK ck_s iref gnd gnd sg13_lv_nmos w=754u l=2u ng=58
 XMCKC ck_c vcnl ck_s gnd sg13_lv_nmos w=80u l=0.5u ng=8
 XRCK i_ck ck_c gnd rppd w=4u l=3.06u
-* i_ofp, i_ofn 3.0 mA, port 1.44 V +/- 0.2 V typ: 117 lv fingers and a
-* 150 um cascode: its Vds ~1.0 +/- 0.2 V typ. Over the corners the port
-* spans 0.67..2.21 V, wider than one lv cascode's window: open for the
-* corner issue (the specification's review case 2 of the second round)
+* i_ofp, i_ofn 3.0 mA: the port is the output itself, VCC - 2 Vbe - 45 mV,
+* 1.55 V +/- 0.2 V at typ but 1.10 V at slow_cold and 1.97 V at fast_hot,
+* wider than one lv window (second review, case 2). So these cascodes' gate
+* line vcno follows the output level, and the bottom sink's drain with it:
+* 117 lv fingers under a 150 um cascode, each device's Vds near 0.6 to 0.9 V
+* at typ; vce bench: lv_vds_max_v, lv_vds_min_v at every corner
 XMOFP ofp_s iref gnd gnd sg13_lv_nmos w=1521u l=2u ng=117
-XMOFPC i_ofp vcnl ofp_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
+XMOFPC i_ofp vcno ofp_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
 XMOFN ofn_s iref gnd gnd sg13_lv_nmos w=1521u l=2u ng=117
-XMOFNC i_ofn vcnl ofn_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
+XMOFNC i_ofn vcno ofn_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
+* ---- vcno: the output level less about 0.12 V ----
+* Two diode-connected npn13G2 from vcc (Nx=1, 0.1 mA: Vbe 0.79 V, ft table
+* row 0.100) give VCC - 2 Vbe, as the outputs are; the rppd divider takes
+* 0.84 of it, which lands near outp - 0.12 V at typ, slow_cold and fast_hot,
+* so the cascode's source (the sink's drain) sits about 0.65 V below the
+* output wherever the corner puts it
+XQO1 vcc vcc o1 gnd npn13G2 Nx=1
+XQO2 o1 o1 o2 gnd npn13G2 Nx=1
+* 2.9 k and 14.1 k: 0.84 of VCC - 2 Vbe, about 0.1 mA
+XRO1 o2 vcno gnd rppd w=0.5u l=5.39u
+XRO2 vcno gnd gnd rppd w=0.5u l=27.27u
+* 1 pF to gnd: holds vcno against the outputs' kicks through the cascodes' Cgd
+XCO vcno gnd cap_cmim w=26u l=26u
 
 * ---- clock-line sinks on vcnl ----
 * i_ckt, i_ckh 1.2 mA, port 1.35..1.70 V each half period: 46 lv fingers,

@@ -19,7 +19,11 @@ more), and prints, over every time step:
   ic_peak_ma     largest collector current an emitter (Ic / Nx)
   lv_vds_max_v   largest |Vds| of any sg13_lv transistor
   lv_vds_min_v   lowest |Vds| of any sg13_lv transistor that conducts
-                 (|Vgs| above 0.35 V: a diode-connected device counts)
+                 (|Id| above 1 uA: the mirrors run near 2 uA/um in weak
+                 to moderate inversion, so Vgs would not tell). A diode-
+                 connected device (drain on its gate) is saturated by
+                 construction, and its Vds is its Vgs: the floor, which
+                 keeps current sources saturated, leaves it out
   lv_vgs_max_v   largest |Vgs| of any sg13_lv transistor
   vce_devices    how many npn13G2 were probed; lv_devices, sg13_lv ones
 
@@ -36,7 +40,7 @@ PROG = "vce.py"
 NPN = "npn13g2"
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
 CONDUCTING_IC = 10e-6  # A an emitter: below this a junction's bias is moot
-CONDUCTING_VGS = 0.35  # V: an lv transistor below this is off
+CONDUCTING_ID = 1e-6  # A: an lv transistor below this is off
 OUTPUT_PAIR = ("xdut.xob.xq1", "xdut.xob.xq2")  # tha_outbuf's degenerated pair
 
 
@@ -137,6 +141,8 @@ def deck(devices, netlist, header):
         saves.update(v(n) for n in nodes if n != "0")
         if kind == "npn":
             saves.add(f"@q.{name}.qnpn13g2[ic]")
+        else:
+            saves.add(f"@n.{name}.n{kind}[ids]")
     out.append("save " + " ".join(sorted(saves)))
     out.append("tran 5p 31n 0 5p")
     for i, (kind, name, nodes, nx) in enumerate(devices):
@@ -154,9 +160,11 @@ def deck(devices, netlist, header):
             d, g, s, _ = (v(n) for n in nodes)
             sign = "" if kind == "sg13_lv_nmos" else "-"
             vds, vgs = f"{sign}({d}-{s})", f"{sign}({g}-{s})"
+            ids = f"abs(@n.{name}.n{kind}[ids])"
+            off = "100" if nodes[0] == nodes[1] else f"100*({ids} lt {CONDUCTING_ID})"
             out += [
                 f"let d{i}a = vecmax({vds})",
-                f"let d{i}b = vecmin({vds} + 100*({vgs} lt {CONDUCTING_VGS}))",
+                f"let d{i}b = vecmin({vds} + {off})",
                 f"let d{i}c = vecmax({vgs})",
                 f'echo "LV {name} $&d{i}a $&d{i}b $&d{i}c"',
             ]
