@@ -35,7 +35,10 @@ Cpa hpa 0 30f
 Cna hna 0 30f
 Cpb hpb 0 30f
 Cnb hnb 0 30f
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: 1 Tohm from every node to ground, a few pA, gives nodes that only
+* leakage defines (the ADC's Cs while its gate is off) a level at the
+* operating point, which some mismatch samples needed (Design failures, F14)
 .control
 save v(hpa) v(hna) v(hpb) v(hnb)
 tran 5p 139n 0 5p

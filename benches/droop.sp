@@ -12,7 +12,10 @@ beiholdstage droop: change of the held value on the hold capacitors
 * the step to -full scale falls inside a track phase (15.0 to 15.5 ns)
 Vsp sp 0 pwl(0 {vcm+0.4} 15.05n {vcm+0.4} 15.15n {vcm-0.4})
 Vsn sn 0 pwl(0 {vcm-0.4} 15.05n {vcm-0.4} 15.15n {vcm+0.4})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: 1 Tohm from every node to ground, a few pA, gives nodes that only
+* leakage defines (the ADC's Cs while its gate is off) a level at the
+* operating point, which some mismatch samples needed (Design failures, F14)
 .control
 save v(xdut.hp) v(xdut.hn) @q.xdut.xob.xq1.qnpn13g2[ib] @q.xdut.xob.xq2.qnpn13g2[ib]
 tran 2p 30.2n 0 2p

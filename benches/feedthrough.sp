@@ -36,7 +36,10 @@ Rcpa cpa clkpa 50
 Rcna cna clkna 50
 Rcpb cpb clkpb 50
 Rcnb cnb clknb 50
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: 1 Tohm from every node to ground, a few pA, gives nodes that only
+* leakage defines (the ADC's Cs while its gate is off) a level at the
+* operating point, which some mismatch samples needed (Design failures, F14)
 .control
 save v(outpa) v(outna) v(outpb) v(outnb) v(vcc) v(xa.hp) v(xa.hn) v(xa.xcore.xsp.e) v(xa.xcore.xsn.e) v(xa.i_swp) v(xa.i_swn)
 tran 5p 28.4n 0 5p

@@ -11,7 +11,10 @@ beiholdstage hd3: hold-mode HD3 at full scale (0.8 Vppd), 476.5625 MHz, 1 GS/s
 .param vcm={vdd-1.25} amp=0.4 fin={61e9/128}
 Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})
 Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: 1 Tohm from every node to ground, a few pA, gives nodes that only
+* leakage defines (the ADC's Cs while its gate is off) a level at the
+* operating point, which some mismatch samples needed (Design failures, F14)
 * reltol 1e-4 and a 5 ps largest step: in the sweep of finding R10 (the review table, R10)
 * hd3_dbc moved under 0.5 dB against 1e-4 and 1 ps, in 40 % of the time
 .control

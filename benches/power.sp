@@ -8,7 +8,10 @@ beiholdstage power: mean supply power, clocked at 1 GS/s, full scale
 .param vcm={vdd-1.25} amp=0.4 fin={61e9/128}
 Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})
 Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: 1 Tohm from every node to ground, a few pA, gives nodes that only
+* leakage defines (the ADC's Cs while its gate is off) a level at the
+* operating point, which some mismatch samples needed (Design failures, F14)
 .control
 save i(v1) v(vcc)
 tran 5p 15n 0 5p

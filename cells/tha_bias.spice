@@ -81,10 +81,13 @@ XMOFNC i_ofn vcno ofn_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
 * 0.84 of it, which lands near outp - 0.12 V at typ, slow_cold and fast_hot,
 * so the cascode's source (the sink's drain) sits about 0.65 V below the
 * output wherever the corner puts it
-XQO1 vcc vcc o1 gnd npn13G2 Nx=1
-XQO2 o1 o1 o2 gnd npn13G2 Nx=1
-* 2.9 k and 14.1 k: 0.84 of VCC - 2 Vbe, about 0.1 mA
-XRO1 o2 vcno gnd rppd w=0.5u l=5.39u
+* 2.9 k on top and 14.1 k below the diodes: 0.84 of VCC - 2 Vbe, about
+* 0.1 mA. The top resistor also bounds the diodes' current from the first
+* iteration on (with the diodes straight on vcc the operating point failed in
+* some mismatch samples: Design failures, F14)
+XRO1 vcc o1 gnd rppd w=0.5u l=5.39u
+XQO1 o1 o1 o2 gnd npn13G2 Nx=1
+XQO2 o2 o2 vcno gnd npn13G2 Nx=1
 XRO2 vcno gnd gnd rppd w=0.5u l=27.27u
 * 1 pF to gnd: holds vcno against the outputs' kicks through the cascodes' Cgd
 XCO vcno gnd cap_cmim w=26u l=26u

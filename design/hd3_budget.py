@@ -78,7 +78,7 @@ def deck(clocked):
         ".param vcm={vdd-1.25} amp=0.4 fin={61e9/128}",
         "Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})",
         "Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 rshunt=1e12",
         ".control",
         f"save {saves}",
         f"tran 2p {stop} 0 2p",

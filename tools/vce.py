@@ -9,6 +9,8 @@ writes a deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and the
 netlist, runs the specification's clocked bench at full scale and
 476.5625 MHz from the operating point on (10 ns of settling and 21 ns
 more), and prints, over every time step:
+(rshunt of 1 Tohm, as in the decks, starts the ADC's Cs at 0 V, so the first
+gate-on kick, the largest, is inside the run)
 
   vce_max_v      largest v(c) - v(e) of any npn13G2 (the specification's row)
   vcb_min_v      lowest v(c) - v(b) of any npn13G2 while it conducts
@@ -133,7 +135,7 @@ def deck(devices, netlist, header):
         ".param vcm={vdd-1.25} amp=0.4 fin={61e9/128}",
         "Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})",
         "Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})",
-        ".options method=gear reltol=1e-4",
+        ".options method=gear reltol=1e-4 rshunt=1e12",
         ".control",
     ]
     saves = set()

@@ -116,3 +116,47 @@ run that made each figure is named.
   fast_cold: the pair's Vce reaches 1.52 V there, over the 1.5 V design rule
   though under the 1.6 V row (vce bench, signoff sim at typ and fast_cold);
   left for the corner issue with the rest of the pair's window.
+
+## F12. Output followers' sinks outside the lv window at fast_hot
+
+- Seen: the second review's case 2 held. With an lv cascode on the fixed
+  ground-referenced line vcnl, the cascode's Vds reached 1.691 V at fast_hot
+  (sign-off run of c76076a, vce bench), against 1.5 V.
+- Cause: the outputs sit at VCC - 2 Vbe - 45 mV, 1.10 V at slow_cold to
+  1.97 V at fast_hot, plus the signal; a fixed cascode gate leaves the whole
+  span to the cascode.
+- Attempts (vce bench, signoff sim at each corner):
+  1. Series rppd (the plan): rejected on paper by the case's arithmetic, not
+     simulated.
+  2. lv cascode on vcnl: 1.32 V at typ, 1.691 V at fast_hot.
+  3. The cascode's gate on vcno, 0.84 of VCC - 2 Vbe from two npn13G2 diodes
+     and an rppd divider, so the sink's drain follows the output: the output
+     sinks' devices stay between 0.40 and 1.22 V at typ, fast_hot and
+     slow_cold, and no lv device exceeds 1.45 V at any corner. Met.
+
+## F13. The vce bench's lv floor missed the mirrors
+
+- Seen: lv_vds_min_v left the bottom mirror devices out at typ.
+- Cause: "conducting" was |Vgs| > 0.35 V, but the mirrors run at 0.337 V
+  (2 uA/um, weak to moderate inversion).
+- Fix: conduction by drain current (|Id| > 1 uA); diode-connected devices,
+  saturated by construction, are left out of the floor. At typ the floor
+  moved from 0.579 V to 0.440 V (a clock-line sink).
+
+## F14. Operating point lost in some mismatch samples
+
+- Seen: after vcno was added (F12), 3 of 20 feedthrough and 1 of 30 droop
+  mismatch samples stopped with "Transient op failed, timestep too small"
+  (clean-clone CI run of 844883e).
+- Cause: the two diodes of vcno sat straight on vcc, so the solver's first
+  guesses drove them hard (the HBT self-heating limit reports NaN) and the
+  output sinks' cascodes started off, leaving the output followers without
+  current; the ADC's Cs, isolated while its gate is off, had no DC level.
+- Fix: the divider's top resistor above the diodes, which bounds their
+  current from the first iteration, and rshunt = 1 Tohm in the decks. The
+  three failing feedthrough samples and the droop sample then ran to the end
+  (their decks rerun by hand from the CI run's folders). A 1 Tohm shunt moves
+  no figure by itself except where a node had no level: it starts Cs at 0 V,
+  and the vce bench, which judges from the operating point on, then sees the
+  first gate-on kick at full size (output pair's Vcb at slow_cold -0.146 V
+  against -0.130 V; the 1, 2 and 5 ps steps agree within 0.4 mV).
