@@ -9,8 +9,8 @@ writes a deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and the
 netlist, runs the specification's clocked bench at full scale and
 476.5625 MHz from the operating point on (10 ns of settling and 21 ns
 more), and prints, over every time step:
-(rshunt of 1 Tohm, as in the decks, starts the ADC's Cs at 0 V, so the first
-gate-on kick, the largest, is inside the run)
+(the ADC load starts its Cs at the outputs' level, as if it had been
+converting, so the first gate-on kick is an ordinary one)
 
   vce_max_v      largest v(c) - v(e) of any npn13G2 (the specification's row)
   vcb_min_v      lowest v(c) - v(b) of any npn13G2 while it conducts

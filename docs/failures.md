@@ -156,7 +156,10 @@ run that made each figure is named.
   current from the first iteration, and rshunt = 1 Tohm in the decks. The
   three failing feedthrough samples and the droop sample then ran to the end
   (their decks rerun by hand from the CI run's folders). A 1 Tohm shunt moves
-  no figure by itself except where a node had no level: it starts Cs at 0 V,
-  and the vce bench, which judges from the operating point on, then sees the
-  first gate-on kick at full size (output pair's Vcb at slow_cold -0.146 V
-  against -0.130 V; the 1, 2 and 5 ps steps agree within 0.4 mV).
+  no figure by itself except where a node had no level. One had: the ADC's
+  Cs, which it started at 0 V, so that the vce bench, which judges from the
+  operating point on, saw a start-up kick of the whole output level (output
+  pair's Vcb -0.116 V at typ, -0.146 V at slow_cold; the 1, 2 and 5 ps steps
+  agree within 0.4 mV, so the kick is real, not the solver's). The ADC load
+  now starts Cs at its output's level through 1 Gohm, as if it had been
+  converting: -0.094 V at typ, -0.120 V at slow_cold (signoff sim vce).
