@@ -5,7 +5,8 @@ The second review read the plan and the specification without simulating.
 Each case below held for the plan as written. For each: what it says, the
 shortest simulation that shows it on the circuit as built, what was done, and
 the row that keeps it. Figures are from ``signoff run
-signoff/beiholdstage.toml`` on commit c76076a (schematic), here "the run".
+signoff/beiholdstage.toml`` on commit 4383216 in CI's clean clone
+(schematic), here "the run".
 
 Case 1: the output pair's load drop and a 2 Vbe level shift do not fit
 -----------------------------------------------------------------------
@@ -22,10 +23,11 @@ node, so their level follows one Vbe and not the rppd sheet, the tail current
 or the pmos threshold (tha_outbuf; Design failures, F4 and F5).
 
 Shown by: the vce bench's ``ob_vcb_min_v``, the project's row ``ob_vcb_min``
-(at least -0.1 V, every corner). The run: -0.091 V at typ, -0.056 to -0.090 V
-at fast_cold, fast_hot and slow_hot, and -0.130 V at slow_cold, where the
-clocked ADC load's kick adds to the signal swing. Fixed at typ; slow_cold is on
-the pending list for the corner issue.
+(at least -0.1 V, every corner). The run: -0.094 V at typ, -0.063 to -0.096 V
+at fast_cold, fast_hot and slow_hot, and -0.120 V at slow_cold, where the
+clocked ADC load's kick adds to the signal swing and the cold Vbe leaves no
+room between the Vcb floor and the 1.5 V Vce rule. Met at typ and three other
+corners; slow_cold stays open, on the pending list for the corner issue.
 
 Case 2: a series rppd cannot keep the output followers' sinks in the lv window
 ------------------------------------------------------------------------------
@@ -38,10 +40,15 @@ gate sits on a ground-referenced line (vcnl in tha_bias), as the case
 suggested.
 
 Shown by: the vce bench's ``lv_vds_max_v`` and ``lv_vds_min_v``, the project's
-rows ``lv_vds_max`` and ``lv_vds_min`` (every corner). The run: 1.32 V at typ;
-1.69 V at fast_hot on that cascode, so one cascode does not close it either.
-Still open, on the pending list with the figure: the corner issue needs a gate
-bias that follows the output level, or a second device in the stack.
+rows ``lv_vds_max`` and ``lv_vds_min`` (every corner). With the cascode's gate
+on a fixed line the cascode reached 1.69 V at fast_hot (sign-off run of
+c76076a), so one cascode did not close it either. The gate now sits on vcno,
+0.84 of VCC - 2 Vbe from two diodes and a divider, so the sink's drain follows
+the output (Design failures, F12 and F14). The run: lv_vds_max 1.12 V at typ
+and at most 1.45 V at any corner; the output sinks' own devices stay between
+0.40 and 1.22 V at typ, fast_hot and slow_cold (signoff sim vce on 844883e).
+Fixed. (The lv floor still misses at slow_cold, 0.288 V, on a switch tail
+sink: another window, on the pending list.)
 
 Case 3: a model with a cubic fitted at full scale mispredicts SFDR at other amplitudes
 --------------------------------------------------------------------------------------
@@ -53,7 +60,9 @@ by 6 dB or more.
 
 The core bench already shows the shape: tha_core alone in track gives
 -84.0 dBc at 0.8 Vppd and -82.0 dBc at 0.4 Vppd at typ (the run), so the
-buffer's distortion does not fall with amplitude as a cubic would.
+buffer's distortion does not fall with amplitude as a cubic would; the
+static sweep of design/inbuf_perturbation.py gives -93 dBc at full scale and
+-83 dBc at half scale at the chosen comp current.
 
 Not built yet: the model is the third issue's. Its rule stands in its pending
 entry: a fifth-order term or an alpha3 table against amplitude, fitted from

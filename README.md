@@ -38,24 +38,24 @@ includes. Each device carries the reason for its size beside it.
 ## Results
 
 Schematic netlist. Every figure here is from one run: `signoff run
-signoff/beiholdstage.toml` on commit c76076a (the circuits and benches as
-they stand; later commits change documents and comments only), 9 min 53 s on 8 cores; its
-report is build/signoff/beiholdstage/report.json and spec/table.md. Worst
-means the worst of the five corners; mismatch rows run at typ with fixed
-seeds.
+signoff/beiholdstage.toml` on commit 4383216 (the circuits and benches as
+they stand; later commits change documents only), in CI's clean clone, 11 min
+20 s on 8 cores for the whole CI; its report is
+build/signoff/beiholdstage/report.json and spec/table.md. Worst means the
+worst of the five corners; mismatch rows run at typ with fixed seeds.
 
 | row | limit | typ | worst corner | source |
 |---|---|---|---|---|
-| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | <= -50 dBc | -63.0 dBc | -54.9 dBc (slow_hot) | schematic |
-| HD3 under mismatch, 10 samples | <= -50 dBc | worst -60.7 dBc | (typ only) | schematic |
-| HD3 stretch at typ | <= -60 dBc | -63.0 dBc, met | | schematic |
-| track-mode -3 dB bandwidth | >= 3 GHz | 4.77 GHz, no peaking | 3.86 GHz (slow_hot) | schematic |
+| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | <= -50 dBc | -62.4 dBc | -55.0 dBc (slow_hot) | schematic |
+| HD3 under mismatch, 10 samples | <= -50 dBc | worst -60.2 dBc | (typ only) | schematic |
+| HD3 stretch at typ | <= -60 dBc | -62.4 dBc, met | | schematic |
+| track-mode -3 dB bandwidth | >= 3 GHz | 4.78 GHz, no peaking | 3.85 GHz (slow_hot) | schematic |
 | hold-mode feedthrough | <= -30 dB | -57.8 dB | -54.6 dB (fast_hot) | schematic |
 | feedthrough under mismatch, 20 samples | <= -30 dB | worst -52.1 dB | (typ only) | schematic |
 | droop over 0.5 ns, full scale | <= 3 mV | 0.72 mV | 1.55 mV (slow_hot) | schematic |
-| droop under mismatch, 30 samples | <= 3 mV | worst 2.44 mV | (typ only) | schematic |
+| droop under mismatch, 30 samples | <= 3 mV | worst 2.43 mV | (typ only) | schematic |
 | largest npn13G2 Vce | <= 1.6 V | 1.538 V | 1.653 V (fast_cold): unmet, pending | schematic |
-| power | <= 100 mW at typ | 80.7 mW | | schematic |
+| power | <= 100 mW at typ | 83.1 mW | | schematic |
 | SNR estimate (stretch) | >= 58 dB | 49.6 dB | 48.4 dB (fast_hot): unmet, stretch | schematic |
 | model agreement | <= 3 dB | not built | | pending |
 | core area | reported | not drawn | | pending |
@@ -63,9 +63,10 @@ seeds.
 The project's own rows (same run): the core alone in track (finding R8),
 -84.0 dBc at full scale and -82.0 dBc at half scale at typ, -73.2 dBc at
 worst (fast_hot), against the input buffer's -64 dBc allocation; the device
-rules of the architecture, met at typ (Vcb -0.199 V, output pair Vcb
--0.091 V, peak 1.99 mA an emitter, lv Vds 0.58 to 1.32 V) and missed at some
-corners, each on the pending list with its figure.
+rules of the architecture, all met at typ (Vcb -0.197 V, output pair's Vcb
+-0.094 V, peak 1.99 mA an emitter, lv Vds 0.44 to 1.12 V, lv Vgs at most
+0.76 V) and missed at the cold corners by Vce, Vcb and the lv floor, each on
+the pending list with its figure.
 
 ## What it needs
 
