@@ -82,6 +82,7 @@ the pending list with its figure.
 On a fresh machine, from the project's root:
 
     make sim     # the main job: the hold-mode HD3 bench at typ, printing its FFT figures
+                 # (about 6 minutes on 8 cores: the typ run and its row's 10 mismatch samples)
     make test    # what CI runs (.ci/run): the FFT's tests, then signoff run, then signoff/pending
 
 `make test` fails when the sign-off's verdict is SIGNOFF FAIL or ERROR.
@@ -93,7 +94,7 @@ On a fresh machine, from the project's root:
 |---|---|
 | cells/ | the hand-written SPICE cells |
 | benches/ | the ngspice decks of the rows, with the shared bench conditions, clock and ADC load |
-| tools/ | fft.py (held-output FFT, the hd3 bench's post), vce.py (the device-rule command bench), and the posts of the droop, feedthrough and core benches |
+| tools/ | fft.py (held-output FFT, the hd3 bench's post), vce.py (the device-rule command bench), the posts of the droop, feedthrough and core benches, and wrdata.py, their shared record reader |
 | design/ | ft_table.py, gmid_table.py (sizing tables, CSVs generated and committed), inbuf_perturbation.py, hd3_budget.py, hold_cap.py, each with its generated CSV |
 | tests/ | pytest tests of the FFT; tests/cases/ the inputs the project writes |
 | signoff/ | the configuration, the locked limits (an unchanged copy of the specification's locked table) and pending |
