@@ -20,9 +20,10 @@
 * construction, so the 0.3 V floor, a sink's saturation margin, does not bind.)
 *
 * Ports beyond the lv drain window (0.3..1.5 V) get a small, dense
-* sg13_lv_nmos cascode on a ground-referenced gate bias (vcnl), which takes
-* the excess voltage: i_ck, i_ckt, i_ckh (with an rppd above each) and
-* i_ofp, i_ofn. The bias is a diode at the cascodes' density stacked on an
+* sg13_lv_nmos cascode that takes the excess voltage: on the ground-referenced
+* gate bias vcnl for i_ck, i_ckt, i_ckh (with an rppd above each), and on
+* vcno, which follows the output level, for i_ofp, i_ofn (see there).
+* vcnl is a diode at the cascodes' density stacked on an
 * rppd, fed from vcc by an rppd: the two rppd set the bottom sinks' Vds
 * (~0.45 V typ) by their ratio, so it does not move with the rppd corner.
 *

@@ -22,7 +22,7 @@ XCt ctap gnd cap_cmim w=36u l=36u
 * ---- Wm = Im Rm + VT = 0.40 V: modulation 0.2/0.4 = 0.5 at full scale.
 XQ1p c1p inp e1p gnd npn13G2 Nx=3
 XQ1n c1n inn e1n gnd npn13G2 Nx=3
-* Rm 4u x 1.51u rppd = 115 ohm; with re (2.4 ohm) and VT/I (8.7 ohm) W = 0.38 V
+* Rm 4u x 1.51u rppd = 115 ohm; with re (9.5 ohm for Nx=3) W = 0.40 V
 XRm1p e1p i_main gnd rppd w=4u l=1.51u
 XRm1n e1n i_main gnd rppd w=4u l=1.51u
 * ---- comp pair: 0.54 mA a side on Nx=1 (0.95 mA peak). Wc = 0.26 V, so

@@ -24,7 +24,7 @@
 * Sink ports (current flows from the port into the bias block, which adds any
 * series rppd or cascode it needs; the ports here are the nets themselves):
 *   i_ob   3.0 mA, the pair's tail: 0.96 V typ (0.50 V slow_cold .. 1.44 V fast_hot)
-*   i_ofp  3.0 mA, the outp net: 1.52 V +/-0.2 V typ (1.10 V slow_cold .. 1.97 V fast_hot,
+*   i_ofp  3.0 mA, the outp net: about 1.55 V +/-0.2 V typ (1.10 V slow_cold .. 1.97 V fast_hot,
 *          +/-0.2 V of signal on top); same for i_ofn
 * Own supply current besides the sinks: 0.47 mA (bleed 0.40 mA, CMFB 0.07 mA).
 *

@@ -15,9 +15,10 @@
 * ---- (0.75 V put Q_hc at Vcb -0.35 V, 0.675 V at -0.27 V: Design failures, F9)
 XRB rl b gnd rppd w=2u l=2.18u
 * ---- QF: Nx=3, 0.5 mA an emitter in track; a tracking step of 0.135 V through
-* ---- re + Rs (27 ohm) asks about 5 mA at its peak, 1.7 mA an emitter.
+* ---- re + Rs (about 20 ohm) asks several mA at its peak; the vce bench
+* ---- sees 1.07 mA an emitter at typ, 1.18 mA at fast_cold.
 XQF vcc b e gnd npn13G2 Nx=3
-* ---- series damping: rsil 4u x 1.2u = 4.4 ohm ... QF's output is inductive,
+* ---- series damping: rsil 4u x 2u = 5.7 ohm; QF's output is inductive,
 * ---- (RL + RB)/wT = 0.27 nH against Ch; Q <= 0.7 (finding R7)
 XRs e h gnd rsil w=4u l=2u
 * ---- Ch: 0.8 pF as four 0.2 pF cap_cmim units (11.5u square), for a
