@@ -6,6 +6,7 @@ beiholdstage core_hd3: tha_core alone in track at 0.8 and 0.4 Vppd
 * samples hp - hn every 1 ns from 10 ns (128 coherent samples, 61 cycles)
 * and prints core_hd3_fs_dbc, core_hd3_half_dbc and their difference:
 * about 6 dB apart if the residue is cubic, 12 dB if fifth-order.
+.include core_bias.spice
 .param vcm={vdd-1.25} fin={61e9/128}
 V1 vcc 0 {vdd}
 Vsp sp 0 dc {vcm} sin({vcm} 0.4 {fin})
@@ -16,29 +17,18 @@ Rsp sp inpa 50
 Rsn sn inna 50
 Rhp hsp inpb 50
 Rhn hsn innb 50
-* track: ck_t 0.35 V above ck_h, at the clock buffer's levels
-Vckt ck_t 0 {vdd-1.60}
-Vckh ck_h 0 {vdd-1.95}
-Vcas vcas 0 {vdd-0.32}
-Vcash vcas_h 0 {vdd-0.88}
-Ima i_maina 0 6m
-Ica i_compa 0 1.08m
-Ispa i_swpa 0 1.5m
-Isna i_swna 0 1.5m
-Imb i_mainb 0 6m
-Icb i_compb 0 1.08m
-Ispb i_swpb 0 1.5m
-Isnb i_swnb 0 1.5m
-Xa vcc 0 inpa inna ck_t ck_h vcas vcas_h i_maina i_compa i_swpa i_swna hpa hna tha_core
-Xb vcc 0 inpb innb ck_t ck_h vcas vcas_h i_mainb i_compb i_swpb i_swnb hpb hnb tha_core
+* each copy's clock lines, cascode biases and tail sinks, ideal, in track
+Xba 0 ck_ta ck_ha vcasa vcas_ha i_maina i_compa i_swpa i_swna core_track_bias
+Xbb 0 ck_tb ck_hb vcasb vcas_hb i_mainb i_compb i_swpb i_swnb core_track_bias
+Xa vcc 0 inpa inna ck_ta ck_ha vcasa vcas_ha i_maina i_compa i_swpa i_swna hpa hna tha_core
+Xb vcc 0 inpb innb ck_tb ck_hb vcasb vcas_hb i_mainb i_compb i_swpb i_swnb hpb hnb tha_core
 Cpa hpa 0 30f
 Cna hna 0 30f
 Cpb hpb 0 30f
 Cnb hnb 0 30f
 .options method=gear reltol=1e-4 rshunt=1e12
-* rshunt: 1 Tohm from every node to ground, a few pA, gives nodes that only
-* leakage defines (the ADC's Cs while its gate is off) a level at the
-* operating point, which some mismatch samples needed (Design failures, F14)
+* rshunt: 1 Tohm from every node to ground, a few pA, as in the other
+* transient decks (Design failures, F14)
 .control
 save v(hpa) v(hna) v(hpb) v(hnb)
 tran 5p 139n 0 5p

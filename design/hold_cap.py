@@ -4,11 +4,12 @@
 
     python3 design/hold_cap.py [--corner typ]
 
-kT/C alone undercounts: QF's base sees RL + RB (500 ohm) and the input
+kT/C alone undercounts: QF's base sees RL + RB (400 ohm) and the input
 buffer's noise, and the follower's bandwidth, which Ch sets, is what the hold
 edge samples. So for each Ch the script runs ngspice's .noise of tha_core
-(cells/tha_core.spice, with Ch's four cap_cmim units scaled; ideal bias, the
-clock lines static in track, the 2 x 50 ohm sources at the input, 30 fF of
+(cells/tha_core.spice, with Ch's four cap_cmim units scaled; the ideal bias
+and static-track clock lines of benches/core_bias.spice; the 2 x 50 ohm
+sources at the input; 30 fF of
 output-buffer input on each hold node) on hp - hn, integrated from 1 MHz to
 100 GHz, where it no longer grows, adds 2 kT/Ch as the specification's
 estimate does, and compares with the held full-scale sine
@@ -66,14 +67,8 @@ def deck():
         "Vsn sn 0 dc {vdd-1.25} ac -1",
         "Rsp sp inp 50",
         "Rsn sn inn 50",
-        "Vckt ck_t 0 {vdd-1.60}",
-        "Vckh ck_h 0 {vdd-1.95}",
-        "Vcas vcas 0 {vdd-0.32}",
-        "Vcash vcas_h 0 {vdd-0.88}",
-        "Im i_main 0 6m",
-        "Ic i_comp 0 1.08m",
-        "Isp i_swp 0 1.5m",
-        "Isn i_swn 0 1.5m",
+        f".include {ROOT}/benches/core_bias.spice",
+        "Xb 0 ck_t ck_h vcas vcas_h i_main i_comp i_swp i_swn core_track_bias",
         "X1 vcc 0 inp inn ck_t ck_h vcas vcas_h i_main i_comp i_swp i_swn hp hn tha_core",
         "Cp hp 0 30f",
         "Cn hn 0 30f",

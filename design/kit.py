@@ -2,21 +2,34 @@
 ngspice start-up file with the kit's OSDI models, a corner header, and one
 batch run of a deck.
 
-Corners follow the specification's table (signoff/beiholdstage.limits.toml).
-Everything is generated from $PDK_ROOT, so the scripts run from a fresh clone.
+Corners are read from the specification's locked table,
+signoff/beiholdstage.limits.toml, so they exist in one place.
+Everything else is generated from $PDK_ROOT, so the scripts run from a fresh
+clone.
 """
 import os
 import subprocess
 import sys
+import tomllib
 
-# corner -> (mos, res, cap, hbt, dio, temp_C, vdd)
-CORNERS = {
-    "typ":       ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 27, 3.3),
-    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss", -20, 2.97),
-    "slow_hot":  ("mos_ss", "res_wcs", "cap_bcs", "hbt_wcs", "dio_ss", 85, 2.97),
-    "fast_hot":  ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", "dio_ff", 85, 3.63),
-    "fast_cold": ("mos_ff", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ff", -20, 3.63),
-}
+LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                      "signoff", "beiholdstage.limits.toml")
+
+
+def _corners():
+    """corner -> (mos, res, cap, hbt, dio, temp_C, vdd), from the locked table;
+    res, cap and hbt are typ unless the corner names them."""
+    with open(LIMITS, "rb") as f:
+        table = tomllib.load(f)
+    out = {}
+    for c in table["corner"]:
+        p = c["process"]
+        out[c["name"]] = (f"mos_{p}", f"res_{c.get('res', 'typ')}", f"cap_{c.get('cap', 'typ')}",
+                          f"hbt_{c.get('hbt', 'typ')}", f"dio_{p}", c["temp"], c["vdd"])
+    return out
+
+
+CORNERS = _corners()
 
 
 def ngspice_version():
