@@ -38,8 +38,9 @@ includes. Each device carries the reason for its size beside it.
 ## Results
 
 Schematic netlist. Every figure here is from one run: `signoff run
-signoff/beiholdstage.toml` on commit 4383216 (the circuits and benches as
-they stand; later commits change documents only), in CI's clean clone, 11 min
+signoff/beiholdstage.toml` on commit 4383216 (the circuits as they stand;
+later commits change comments, documents and how two runs of the core are
+written, not a circuit; CI repeats the run on every commit), in CI's clean clone, 11 min
 20 s on 8 cores for the whole CI; its report is
 build/signoff/beiholdstage/report.json and spec/table.md. Worst means the
 worst of the five corners; mismatch rows run at typ with fixed seeds.

@@ -13,7 +13,7 @@ run that made each figure is named.
   ADC load.
 - Fix: small, dense sg13_lv_nmos cascodes on the ground-referenced line vcnl,
   with an rppd above the i_ck one. At typ every lv drain is inside its window
-  (vce bench). Over the corners the output followers' sinks still span more
+  (vce bench in the sign-off run of 4383216: 0.44 to 1.12 V). Over the corners the output followers' sinks still span more
   than one window: left for the corner issue (signoff/pending).
 
 ## F2. Input main sink: output conductance above its aim
@@ -104,7 +104,8 @@ run that made each figure is named.
   input's peak, -0.375 V at typ; vcas only shares it out.
 - Fix: vcas at VCC - 0.32 V: -0.199 V at typ (vce bench). The sum stays
   -0.375 V, so the cold corners miss (-0.296 V at fast_cold in the sign-off
-  run): the corner issue needs a smaller hold drop on RL or a lower RL.
+  run of 4383216): the corner issue needs a smaller hold drop on RL or a
+  lower RL.
 
 ## F11. Output pair's Vcb at typ with the clocked ADC load
 
@@ -141,7 +142,8 @@ run that made each figure is named.
   (2 uA/um, weak to moderate inversion).
 - Fix: conduction by drain current (|Id| > 1 uA); diode-connected devices,
   saturated by construction, are left out of the floor. At typ the floor
-  moved from 0.579 V to 0.440 V (a clock-line sink).
+  moved from 0.579 V to 0.440 V, a clock-line sink (signoff sim vce --corner
+  typ, before and after the change).
 
 ## F14. Operating point lost in some mismatch samples
 
@@ -163,3 +165,18 @@ run that made each figure is named.
   agree within 0.4 mV, so the kick is real, not the solver's). The ADC load
   now starts Cs at its output's level through 1 Gohm, as if it had been
   converting: -0.094 V at typ, -0.120 V at slow_cold (signoff sim vce).
+
+## F15. Bench faults met in the first whole sign-off run
+
+Not design failures, but each stopped a row from giving a figure (first
+`signoff run` of the whole circuit, before c76076a):
+
+- feedthrough: the deck probed the steering tail as an inner node of the
+  follower cell, where it is a port; it reads the tail on the top level's
+  net now (v(xa.i_swp)).
+- droop: the record ended exactly at 30 ns, where the last hold window ends,
+  and tools/droop.py refused it as short; the deck runs to 30.2 ns.
+- vce: ngspice's control language took `<` in an expression as a file
+  redirect, so every device's Vcb figure was missing and tools/vce.py
+  failed; the comparison is written `lt`, and the script now fails on
+  ngspice's "no such" messages too.
