@@ -1,37 +1,4 @@
 #!/usr/bin/env python3
-"""Command bench vce: the device rules of beiholdstage, on every device.
-
-Reads the simulated netlist ($SIGNOFF_NETLIST, the leaf cells as the
-sign-off tool gives them for this corner: schematic or extracted) and
-cells/tha_top.spice, and finds every npn13G2 and sg13_lv_nmos/pmos below
-tha_top by walking the hierarchy, so that no device is left out. It then
-writes a deck in $SIGNOFF_DIR that includes $SIGNOFF_HEADER and the
-netlist, runs the specification's clocked bench at full scale and
-476.5625 MHz from the operating point on (10 ns of settling and 21 ns
-more), and prints, over every time step:
-(the ADC load starts its Cs at the outputs' level, as if it had been
-converting, so the first gate-on kick is an ordinary one)
-
-  vce_max_v      largest v(c) - v(e) of any npn13G2 (the specification's row)
-  vcb_min_v      lowest v(c) - v(b) of any npn13G2 while it conducts
-                 (Ic above 10 uA an emitter)
-  ob_vcb_min_v   the same for the output pair alone (its rule is -0.1 V:
-                 its base current is the droop)
-  veb_rev_max_v  largest reverse v(e) - v(b) of any npn13G2
-  ic_peak_ma     largest collector current an emitter (Ic / Nx)
-  lv_vds_max_v   largest |Vds| of any sg13_lv transistor
-  lv_vds_min_v   lowest |Vds| of any sg13_lv transistor that conducts
-                 (|Id| above 1 uA: the mirrors run near 2 uA/um in weak
-                 to moderate inversion, so Vgs would not tell). A diode-
-                 connected device (drain on its gate) is saturated by
-                 construction, and its Vds is its Vgs: the floor, which
-                 keeps current sources saturated, leaves it out
-  lv_vgs_max_v   largest |Vgs| of any sg13_lv transistor
-  vce_devices    how many npn13G2 were probed; lv_devices, sg13_lv ones
-
-and, as plain text (no figure), the device that sets each figure.
-Exits non-zero when ngspice fails or a figure is missing.
-"""
 import os
 import re
 import subprocess
@@ -41,9 +8,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PROG = "vce.py"
 NPN = "npn13g2"
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
-CONDUCTING_IC = 10e-6  # A an emitter: below this a junction's bias is moot
-CONDUCTING_ID = 1e-6  # A: an lv transistor below this is off
-OUTPUT_PAIR = ("xdut.xob.xq1", "xdut.xob.xq2")  # tha_outbuf's degenerated pair
+# conduction thresholds: ic an emitter, lv drain current (mirrors run near 2 uA/um)
+CONDUCTING_IC = 10e-6
+CONDUCTING_ID = 1e-6
+# the output pair, whose base current is the droop, has its own vcb rule
+OUTPUT_PAIR = ("xdut.xob.xq1", "xdut.xob.xq2")
+
+# the architecture's device rules
+VCE_RULE = 1.5
+VCB_MIN = -0.2
+OUTPUT_PAIR_VCB = -0.1
+VEB_REV_MAX = 0.9
+IC_PEAK_MA = 2.5
+LV_VDS_MAX = 1.5
+LV_VDS_MIN = 0.3
+LV_VGS_MAX = 1.5
 
 
 def fail(msg):
@@ -239,6 +218,22 @@ def main():
     for name, (val, dev) in figs:
         print(f"{name} = {val:.4f}")
         print(f"  set by {dev}")
+    outside = []
+    for k, x in npn_rows:
+        vcb_rule = OUTPUT_PAIR_VCB if k in OUTPUT_PAIR else VCB_MIN
+        for what, val, bad, rule in (("vce", x[0], x[0] > VCE_RULE, f"at most {VCE_RULE}"),
+                                     ("vcb", x[1], x[1] < vcb_rule, f"at least {vcb_rule}"),
+                                     ("veb reverse", x[2], x[2] > VEB_REV_MAX, f"at most {VEB_REV_MAX}"),
+                                     ("ic an emitter", x[3], x[3] > IC_PEAK_MA, f"at most {IC_PEAK_MA} mA")):
+            if bad:
+                outside.append(f"  outside a rule: {k} {what} {val:.4f} ({rule})")
+    for k, x in lv_rows:
+        for what, val, bad, rule in (("vds", x[0], x[0] > LV_VDS_MAX, f"at most {LV_VDS_MAX}"),
+                                     ("vds floor", x[1], x[1] < LV_VDS_MIN, f"at least {LV_VDS_MIN}"),
+                                     ("vgs", x[2], x[2] > LV_VGS_MAX, f"at most {LV_VGS_MAX}")):
+            if bad:
+                outside.append(f"  outside a rule: {k} {what} {val:.4f} ({rule})")
+    print("\n".join(outside) if outside else "  every device inside the rules")
     print(f"vce_devices = {len(npn)}")
     print(f"lv_devices = {len(lv)}")
     return 0
