@@ -17,7 +17,9 @@ XRB rl b gnd rppd w=2u l=2.18u
 * ---- QF: Nx=3, 0.5 mA an emitter in track; a tracking step of 0.135 V through
 * ---- re + Rs (about 20 ohm) asks several mA at its peak; the vce bench
 * ---- sees 1.07 mA an emitter at typ, 1.18 mA at fast_cold.
-XQF vcc b e gnd npn13G2 Nx=3
+XQF1 vcc b e gnd npn13G2 Nx=1
+XQF2 vcc b e gnd npn13G2 Nx=1
+XQF3 vcc b e gnd npn13G2 Nx=1
 * ---- series damping: rsil 4u x 2u = 5.7 ohm; QF's output is inductive,
 * ---- (RL + RB)/wT = 0.27 nH against Ch; Q <= 0.7 (finding R7)
 XRs e h gnd rsil w=4u l=2u
@@ -33,8 +35,10 @@ XCh4 h gnd cap_cmim w=11.5u l=11.5u
 * ---- capacitance (about 8 fF for Nx=3), cancels hold-mode feedthrough
 XCFF rlo h cap_cmim w=2.3u l=2.3u
 * ---- steering pair on i_sw: Q_t and Q_h, Nx=2 (0.75 mA an emitter)
-XQt e ck_t i_sw gnd npn13G2 Nx=2
-XQh ch ck_h i_sw gnd npn13G2 Nx=2
-XQhc b vcas_h ch gnd npn13G2 Nx=2
-
+XQt1 e ck_t i_sw gnd npn13G2 Nx=1
+XQt2 e ck_t i_sw gnd npn13G2 Nx=1
+XQh1 ch ck_h i_sw gnd npn13G2 Nx=1
+XQh2 ch ck_h i_sw gnd npn13G2 Nx=1
+XQhc1 b vcas_h ch gnd npn13G2 Nx=1
+XQhc2 b vcas_h ch gnd npn13G2 Nx=1
 .ends tha_sef
