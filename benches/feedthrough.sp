@@ -1,13 +1,4 @@
 beiholdstage feedthrough: static hold against static track at 476.5625 MHz
-* Two copies of the circuit see the same full-scale input. After 10 ns of
-* clocking, copy A's clock stops in hold (at the hold edge of 10.5 ns, after
-* a track phase) and copy B's stops in track (at 10.0 ns). tools/ft_fit.py
-* fits the fin component of each (outp - outn) over 8 input cycles (16.8 ns,
-* from 11.5 ns) of static hold or track, with a slow polynomial for droop:
-* ft_db = 20 log10(hold amplitude / track amplitude). The static hold lasts
-* 18 ns, under the 20 ns of the bench conditions. The ADC's gates stay off.
-* The deck also prints the largest Vce of QF and Q_t in copy A and the
-* common-mode sag of its hold nodes (finding R5).
 .include ../cells/tha_top.spice
 .include adc_load.spice
 .param vcm={vdd-1.25} amp=0.4 fin={61e9/128}
@@ -18,14 +9,14 @@ Xa vcc 0 inpa inna clkpa clkna iref outpa outna tha_top
 Xb vcc 0 inpb innb clkpb clknb irefb outpb outnb tha_top
 Xadca vcc 0 outpa outna 0 vcc adc_load
 Xadcb vcc 0 outpb outnb 0 vcc adc_load
-* each copy has its own pair of 50 ohm sources of the same EMF
+* copy a stops in hold at 10.53 ns, copy b in track at 10.03 ns; the static
+* hold lasts 18 ns, under the 20 ns of the bench conditions; adc gates off
 Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})
 Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})
 Rspa sp inpa 50
 Rsna sn inna 50
 Rspb sp inpb 50
 Rsnb sn innb 50
-* the bench clock, then stopped: A in hold from 10.53 ns, B in track from 10.03 ns
 Vcp cp 0 pulse({vdd-0.6} {vdd-0.9} {0.5n-20.833p} 41.667p 41.667p {0.5n-41.667p} 1n)
 Vcn cn 0 pulse({vdd-0.9} {vdd-0.6} {0.5n-20.833p} 41.667p 41.667p {0.5n-41.667p} 1n)
 Bcpa cpa 0 v = time < 10.53n ? v(cp) : {vdd-0.9}
@@ -37,16 +28,14 @@ Rcna cna clkna 50
 Rcpb cpb clkpb 50
 Rcnb cnb clknb 50
 .options method=gear reltol=1e-4 rshunt=1e12
-* rshunt: 1 Tohm from every node to ground, a few pA, gives nodes that only
-* leakage defines (the ADC's Cs while its gate is off) a level at the
-* operating point, which some mismatch samples needed (Design failures, F14)
+* rshunt gives the adc's cs a level at the operating point (Design failures, F14)
 .control
 save v(outpa) v(outna) v(outpb) v(outnb) v(vcc) v(xa.hp) v(xa.hn) v(xa.xcore.xsp.e) v(xa.xcore.xsn.e) v(xa.i_swp) v(xa.i_swn)
 tran 5p 28.4n 0 5p
 let va = v(outpa)-v(outna)
 let vb = v(outpb)-v(outnb)
 wrdata ft.dat va vb
-* Vce of QF (collector at vcc) and of Q_t (collector on QF's emitter) in static hold
+* qf and q_t vce in static hold (finding R5)
 let vce_qfp = v(vcc)-v(xa.xcore.xsp.e)
 let vce_qfn = v(vcc)-v(xa.xcore.xsn.e)
 let vce_qtp = v(xa.xcore.xsp.e)-v(xa.i_swp)
@@ -55,7 +44,6 @@ meas tran m1 max vce_qfp from=10.5n to=28.4n
 meas tran m2 max vce_qfn from=10.5n to=28.4n
 meas tran m3 max vce_qtp from=10.5n to=28.4n
 meas tran m4 max vce_qtn from=10.5n to=28.4n
-* the largest of the four: max(a, b) = (a + b + |a - b|) / 2
 let mqf = (m1 + m2 + abs(m1 - m2))/2
 let mqt = (m3 + m4 + abs(m3 - m4))/2
 let ft_vce_max_v = (mqf + mqt + abs(mqf - mqt))/2

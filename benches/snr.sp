@@ -1,17 +1,4 @@
 beiholdstage snr: SNR estimate from track-mode .noise plus kT/C
-* An estimate, as the specification asks:
-*   vn_h2  the track-mode noise of hp - hn, integrated to 100 GHz (where it
-*          no longer grows: the deck prints the share above 50 GHz), all of
-*          which the hold edge samples;
-*   ktc2   kT/C of the two hold capacitors, 2 kT/Ch, taken from the .noise
-*          of a dummy 1 kohm resistor on four cap_cmim units like Ch, so the
-*          corner's temperature and capacitance hold;
-*   vn_o2  the noise of outp - outn over the ADC's band (to 500 MHz), taken
-*          back to the hold nodes by the mid-band gain;
-*   snr_db = 10 log10((A^2/2) / (vn_h2 + ktc2 + vn_o2 / G^2)), A the full-
-*          scale (0.4 V peak differential at the pins) on the hold nodes.
-* The clock is static in track (clkp - clkn = +0.3 V); ADC gate off.
-* Default solver (no KLU): KLU breaks .noise.
 .include ../cells/tha_top.spice
 .include adc_load.spice
 .param vcm={vdd-1.25}
@@ -19,6 +6,7 @@ V1 vcc 0 {vdd}
 Iref vcc iref 100u
 Xdut vcc 0 inp inn clkp clkn iref outp outn tha_top
 Xadc vcc 0 outp outn g gb adc_load
+* adc gate off, clock static in track
 Vg g 0 0
 Vgb gb 0 {vdd}
 Vsp sp 0 dc {vcm} ac 1
@@ -29,19 +17,22 @@ Vcp cp 0 {vdd-0.6}
 Vcn cn 0 {vdd-0.9}
 Rcp cp clkp 50
 Rcn cn clkn 50
-* dummy kT/C: 1 kohm into four 11.5u cap_cmim units (Ch of one side)
+* kt/c of one side: 1 kohm into four cap_cmim units like ch, so the corner's
+* temperature and capacitance hold
 Vk kin 0 dc 0 ac 0
 Rk kin kx 1k
 XCk1 kx 0 cap_cmim w=11.5u l=11.5u
 XCk2 kx 0 cap_cmim w=11.5u l=11.5u
 XCk3 kx 0 cap_cmim w=11.5u l=11.5u
 XCk4 kx 0 cap_cmim w=11.5u l=11.5u
+* default solver: klu breaks .noise
 .control
 ac lin 1 10e6 10e6
 let gh = mag(v(xdut.hp)-v(xdut.hn))
 let go = mag(v(outp)-v(outn))
 let g_ob = go/gh
 let a_h = 0.4*gh
+* hold-node noise to 100 GHz, where it no longer grows
 noise v(xdut.hp,xdut.hn) vsp dec 20 1e6 100e9
 setplot noise2
 let vn_h2 = onoise_total^2
@@ -51,6 +42,7 @@ let vn_h2_50 = onoise_total^2
 noise v(kx) vk dec 20 1e3 100e9
 setplot noise6
 let ktc2 = 2*onoise_total^2
+* output noise in the adc's band, taken back to the hold nodes
 noise v(outp,outn) vsp dec 20 1e6 500e6
 setplot noise8
 let vn_o2 = onoise_total^2

@@ -1,7 +1,4 @@
 beiholdstage track_bw: track-mode bandwidth, input sources to outp - outn
-* The clock is held static in track (clkp - clkn = +0.3 V DC), the ADC's
-* gate is off. AC of 1 V a side at the sources: what a matched 100 ohm load
-* would see is 1 V differential, so the gain is v(outp,outn) over 1 V.
 .include ../cells/tha_top.spice
 .include adc_load.spice
 .param vcm={vdd-1.25}
@@ -9,12 +6,15 @@ V1 vcc 0 {vdd}
 Iref vcc iref 100u
 Xdut vcc 0 inp inn clkp clkn iref outp outn tha_top
 Xadc vcc 0 outp outn g gb adc_load
+* adc gate off
 Vg g 0 0
 Vgb gb 0 {vdd}
+* 1 V a side at the sources is 1 V differential into a matched 100 ohm
 Vsp sp 0 dc {vcm} ac 1
 Vsn sn 0 dc {vcm} ac -1
 Rsp sp inp 50
 Rsn sn inn 50
+* clock static in track
 Vcp cp 0 {vdd-0.6}
 Vcn cn 0 {vdd-0.9}
 Rcp cp clkp 50

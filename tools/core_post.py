@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Post of the core_hd3 bench: HD3 of tha_core in track at two amplitudes.
-
-Reads core.dat (ngspice wrdata: t, hp - hn at 0.8 Vppd, t, hp - hn at
-0.4 Vppd) from $SIGNOFF_DIR (or the folder given), samples each every 1 ns
-from 10 ns (128 coherent samples of 61 input cycles) and runs the same
-spectrum as the hold-mode FFT (tools/fft.py, spectrum_figures).
-Prints core_hd3_fs_dbc, core_hd3_half_dbc, core_hd3_delta_db (half minus
-full scale, in dB: about -6 if the residue is cubic, -12 if fifth-order),
-and core_gain (held amplitude over the input's 0.4 V peak).
-"""
 import os
 import sys
 
@@ -18,11 +8,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wrdata  # noqa: E402
 from wrdata import read_record  # noqa: E402
 
-PROG = "core_post.py"
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from fft import spectrum_figures  # noqa: E402
 
+PROG = "core_post.py"
+
+# 128 coherent samples of 61 cycles, every 1 ns from 10 ns
 N, CYCLES, SETTLE, TS = 128, 61, 10e-9, 1e-9
 
 

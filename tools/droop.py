@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Post of the droop bench: the largest change of the held differential
-value on the hold capacitors over a hold phase.
-
-Reads droop.dat (ngspice wrdata: time, v(hp)-v(hn)) in $SIGNOFF_DIR (or the
-folder given). For each hold phase k + 0.5 ns .. k + 1 ns with k in 10..14
-(input +full scale) and 25..29 (input -full scale), the droop is
-max |v(t) - v(k + 0.53 ns)| over t in [k + 0.53 ns, k + 1.0 ns], 30 ps after
-the hold edge to the next track edge. Prints droop_mv (the largest of the
-ten), droop_pos_mv and droop_neg_mv.
-"""
 import os
 import sys
 

@@ -1,57 +1,4 @@
 #!/usr/bin/env python3
-"""Held-output FFT of the hold-mode HD3 bench.
-
-The bench writes, with ngspice `wrdata`, the differential output and the
-differential clock of one transient run.  This script takes one held sample
-per clock period, where the ADC's sampling gate opens, and reports the
-harmonic figures of a coherent 128-point record.
-
-Record (whitespace text, default hd3.dat):
-    t  vout  t  vclk      ngspice wrdata, one "time value" pair per vector
-    t  vout  vclk         the same with `set wr_singlescale`
-A first line of vector names (`set wr_vecnames`) is skipped.
-
-Clock: track while vclk > 0, hold while vclk < 0.  A track edge is a rising
-zero crossing of vclk, located by linear interpolation.  The ADC's gate turns
-off `before` (50 ps) ahead of each track edge; the held sample is vout,
-linearly interpolated, at that instant:
-
-    t_k = t_edge,k - before,      x_k = vout(t_k),   k = 0 .. n-1
-
-taking the first n track edges later than `settle`.
-
-Hold check: the output must be flat in the hold phase before it is sampled.
-The span checked ends 50 ps ahead of the instant, before the ADC gate's own
-turn-off edge (which kicks the output at the instant itself).  With
-d_k = vout(t_k - 50 ps) - vout(t_k - 200 ps) (inside the 500 ps hold phase,
-after the gate's turn-on kick has settled),
-
-    rms(d) <= hold_tol * rms(x - mean(x)),    hold_tol = 5 %
-
-else the samples were taken in track, which is what a swapped clock edge does
-(about 45 % at 476.5625 MHz). The limit leaves room for hold-mode feedthrough
-at the specification's -30 dB (1.4 % over 150 ps) and for droop.
-
-Spectrum: rectangular window (coherent sampling: `cycles` whole periods in n
-samples, cycles and n coprime), one-sided power per bin
-
-    X = rfft(x),   P_k = 2 |X_k|^2 / n^2   (P_{n/2} = |X_{n/2}|^2 / n^2)
-
-Harmonic h lies at bin (h * cycles) mod n, folded into 0..n/2.  DC is left
-out of every figure.
-
-    hd2_dbc, hd3_dbc  10 log10(P_h / P_fund)
-    thd_db            10 log10(sum of P_h, h = 2..9 / P_fund)
-    sfdr_db           10 log10(P_fund / largest other bin)
-    sndr_db           10 log10(P_fund / sum of all other bins)
-    fund_vpk          sqrt(2 P_fund), peak differential volts
-
-Usage: python3 tools/fft.py [FILE] [--settle 10e-9] [--n 128] [--cycles 61]
-                            [--before 50e-12] [--prefix ""] [--hold-tol 0.05]
-Errors go to stderr as one line beginning "fft.py: error:", exit status 2,
-and no figure is printed.
-"""
-
 import argparse
 import math
 import os
@@ -60,20 +7,23 @@ import sys
 import numpy as np
 
 PROG = "fft.py"
-LOOKBACK = 150e-12  # hold check: the span over which the held output must stay flat
-GUARD = 50e-12  # hold check: the span ends this long before the instant, ahead of the gate's edge
-HOLD_TOL = 0.05  # hold check: allowed rms(d) over the samples' rms
-HARMONICS = range(2, 10)  # THD sums harmonics 2..9
-FLOOR = 1e-30  # power ratios are floored here (-300 dB), never log10(0)
+# hold check: the held output moves under 5 % of its rms over the 150 ps that
+# end 50 ps before each instant, ahead of the adc gate's own turn-off kick;
+# feedthrough at -30 dB moves it 1.4 % (Design failures, F3), a swapped clock edge 45 %
+LOOKBACK = 150e-12
+GUARD = 50e-12
+HOLD_TOL = 0.05
+HARMONICS = range(2, 10)
+FLOOR = 1e-30
 FIGURES = ("hd3_dbc", "hd2_dbc", "thd_db", "sfdr_db", "sndr_db", "fund_vpk")
 
 
 class RecordError(Exception):
-    """The record cannot give a held spectrum; the message says why."""
+    pass
 
 
 class NotHeldError(RecordError):
-    """The samples move where they should be held."""
+    pass
 
 
 def read_record(path):

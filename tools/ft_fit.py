@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Post of the feedthrough bench.
-
-Reads ft.dat (ngspice wrdata: t, (outp - outn) of the copy stopped in hold,
-t, (outp - outn) of the copy stopped in track) from $SIGNOFF_DIR (or the
-folder given). Over 8 input cycles from 11.5 ns it fits, by least squares,
-
-    v(t) = a cos(w t) + b sin(w t) + c0 + c1 x + c2 x^2 + c3 x^3,
-
-w = 2 pi fin, x the time scaled to -1..1 (the polynomial takes droop and
-settling), and prints the fin amplitudes and
-ft_db = 20 log10(hold amplitude / track amplitude).
-"""
 import os
 import sys
 
@@ -31,6 +19,7 @@ def fail(msg):
     wrdata.fail(PROG, msg)
 
 
+# sine at fin plus a cubic in time for droop and settling, over 8 input cycles
 def fin_amplitude(t, v):
     grid = np.linspace(T0, T1, 4001)
     y = np.interp(grid, t, v)

@@ -100,14 +100,13 @@ def v(node):
     return "0" if node == "0" else f"v({node})"
 
 
-def deck(devices, netlist, header):
-    top = os.path.join(ROOT, "cells", "tha_top.spice")
+def stimulus(netlist, header):
     b = os.path.join(ROOT, "benches")
-    out = [
+    return [
         "beiholdstage vce: device rules over a clocked full-scale run",
         f".include {header}",
         f".include {netlist}",
-        f".include {top}",
+        f".include {os.path.join(ROOT, 'cells', 'tha_top.spice')}",
         f".include {b}/adc_load.spice",
         f".include {b}/conditions.spice",
         f".include {b}/clock.spice",
@@ -115,8 +114,11 @@ def deck(devices, netlist, header):
         "Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})",
         "Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})",
         ".options method=gear reltol=1e-4 rshunt=1e12",
-        ".control",
     ]
+
+
+def probes(devices, tran):
+    out = [".control"]
     saves = set()
     for kind, name, nodes, _ in devices:
         saves.update(v(n) for n in nodes if n != "0")
@@ -125,7 +127,7 @@ def deck(devices, netlist, header):
         else:
             saves.add(f"@n.{name}.n{kind}[ids]")
     out.append("save " + " ".join(sorted(saves)))
-    out.append("tran 5p 31n 0 5p")
+    out.append(tran)
     for i, (kind, name, nodes, nx) in enumerate(devices):
         if kind == "npn":
             c, bb, e = (v(n) for n in nodes)
@@ -150,31 +152,27 @@ def deck(devices, netlist, header):
                 f'echo "LV {name} $&d{i}a $&d{i}b $&d{i}c"',
             ]
     out += [".endc", ".end", ""]
-    return "\n".join(out)
+    return out
 
 
-def main():
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    header = os.environ.get("SIGNOFF_HEADER")
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    if not netlist or not header:
-        fail("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set (run it as a sign-off command bench)")
-    top = os.path.join(ROOT, "cells", "tha_top.spice")
-    subckts = read_subckts([netlist, top])
+def devices_of(netlist):
+    subckts = read_subckts([netlist, os.path.join(ROOT, "cells", "tha_top.spice")])
     if "tha_top" not in subckts:
         fail("no tha_top subcircuit")
-    ports = subckts["tha_top"][0]
-    netmap = {p: p for p in ports}
+    netmap = {p: p for p in subckts["tha_top"][0]}
     netmap["gnd"] = "0"
     devices = walk(subckts, "tha_top", "xdut", netmap, [])
-    npn = [d for d in devices if d[0] == "npn"]
-    lv = [d for d in devices if d[0] != "npn"]
-    if not npn:
+    if not any(d[0] == "npn" for d in devices):
         fail("no npn13G2 found under tha_top")
-    path = os.path.join(run, "vce.sp")
+    return devices
+
+
+def simulate(run, name, lines, devices):
+    """Run one deck; (npn rows, lv rows), each (device, figures)."""
+    path = os.path.join(run, name + ".sp")
     with open(path, "w") as f:
-        f.write(deck(devices, netlist, header))
-    log = os.path.join(run, "vce.log")
+        f.write("\n".join(lines))
+    log = os.path.join(run, name + ".log")
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", path], cwd=run, stdout=f, stderr=subprocess.STDOUT)
     text = open(log).read()
@@ -194,11 +192,31 @@ def main():
         fail(f"no figures for {len(missing)} devices, first {missing[0]}")
     npn_rows = [(k, x) for k, (t, x) in rows.items() if t == "NPN"]
     lv_rows = [(k, x) for k, (t, x) in rows.items() if t == "LV"]
+    return npn_rows, lv_rows
 
-    def pick(items, idx, best):
-        k, x = best(items, key=lambda kv: kv[1][idx])
-        return x[idx], k
 
+def pick(items, idx, best):
+    k, x = best(items, key=lambda kv: kv[1][idx])
+    return x[idx], k
+
+
+def report(figs, outside):
+    for name, (val, dev) in figs:
+        print(f"{name} = {val:.4f}")
+        print(f"  set by {dev}")
+    print("\n".join(outside) if outside else "  every device inside the rules")
+
+
+def main():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    header = os.environ.get("SIGNOFF_HEADER")
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    if not netlist or not header:
+        fail("SIGNOFF_NETLIST and SIGNOFF_HEADER must be set (run it as a sign-off command bench)")
+    devices = devices_of(netlist)
+    # 10 ns of settling, then 21 ns of the full-scale sine
+    lines = stimulus(netlist, header) + probes(devices, "tran 5p 31n 0 5p")
+    npn_rows, lv_rows = simulate(run, "vce", lines, devices)
     figs = [
         ("vce_max_v", pick(npn_rows, 0, max)),
         ("vcb_min_v", pick(npn_rows, 1, min)),
@@ -215,9 +233,6 @@ def main():
             ("lv_vds_min_v", pick(lv_rows, 1, min)),
             ("lv_vgs_max_v", pick(lv_rows, 2, max)),
         ]
-    for name, (val, dev) in figs:
-        print(f"{name} = {val:.4f}")
-        print(f"  set by {dev}")
     outside = []
     for k, x in npn_rows:
         vcb_rule = OUTPUT_PAIR_VCB if k in OUTPUT_PAIR else VCB_MIN
@@ -233,9 +248,9 @@ def main():
                                      ("vgs", x[2], x[2] > LV_VGS_MAX, f"at most {LV_VGS_MAX}")):
             if bad:
                 outside.append(f"  outside a rule: {k} {what} {val:.4f} ({rule})")
-    print("\n".join(outside) if outside else "  every device inside the rules")
-    print(f"vce_devices = {len(npn)}")
-    print(f"lv_devices = {len(lv)}")
+    report(figs, outside)
+    print(f"vce_devices = {sum(d[0] == 'npn' for d in devices)}")
+    print(f"lv_devices = {sum(d[0] != 'npn' for d in devices)}")
     return 0
 
 

@@ -1,12 +1,3 @@
-"""Reading a bench's ngspice `wrdata` record, for the posts of the benches.
-
-read_record(prog, name, columns, what) loads NAME from the run folder
-($SIGNOFF_DIR, or the folder given as the script's first argument), checks
-that it has COLUMNS finite columns, at least 100 rows, increasing time and,
-with several vectors, one time column repeated (wrdata writes "t v" a
-vector), and returns the array. Any fault prints "PROG: error: ..." to
-stderr and exits with status 2, so no figure is printed.
-"""
 import os
 import sys
 

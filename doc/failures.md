@@ -9,12 +9,12 @@ run that made each figure is named.
 - Seen: the first cut of tha_bias put sg13_hv_nmos cascodes on i_ck, i_ofp
   and i_ofn, whose ports span more than one lv device's 0.3 to 1.5 V window
   over the corners.
-- Cause: the device list of the first issue allows sg13_hv only in the bench's
+- Cause: the specification's device list allows sg13_hv only in the bench's
   ADC load.
 - Fix: small, dense sg13_lv_nmos cascodes on the ground-referenced line vcnl,
   with an rppd above the i_ck one. At typ every lv drain is inside its window
   (vce bench in the sign-off run of 4383216: 0.44 to 1.12 V). Over the corners the output followers' sinks still span more
-  than one window: left for the corner issue (signoff/pending).
+  than one window (F12).
 
 ## F2. Input main sink: output conductance above its aim
 
@@ -104,8 +104,7 @@ run that made each figure is named.
   input's peak, -0.375 V at typ; vcas only shares it out.
 - Fix: vcas at VCC - 0.32 V: -0.199 V at typ (vce bench). The sum stays
   -0.375 V, so the cold corners miss (-0.296 V at fast_cold in the sign-off
-  run of 4383216): the corner issue needs a smaller hold drop on RL or a
-  lower RL.
+  run of 4383216): the sum itself has to grow, inside tha_core (F16).
 
 ## F11. Output pair's Vcb at typ with the clocked ADC load
 
@@ -115,8 +114,8 @@ run that made each figure is named.
 - Fix: the common-mode loop's target at 45 mV below the node (RT1 2.3 k):
   -0.091 V at typ with the pair's Vce at most 1.41 V. The cost shows at
   fast_cold: the pair's Vce reaches 1.52 V there, over the 1.5 V design rule
-  though under the 1.6 V row (vce bench, signoff sim at typ and fast_cold);
-  left for the corner issue with the rest of the pair's window.
+  though under the 1.6 V row (vce bench, signoff sim at typ and fast_cold); the
+  pair's whole window is closed in F17.
 
 ## F12. Output followers' sinks outside the lv window at fast_hot
 
