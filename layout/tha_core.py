@@ -96,6 +96,7 @@ LANE = {}
 def channel(name, y, lanes):
     """lanes bottom to top as (width, net, net, ...); returns the top"""
     for width, *nets in lanes:
+        # a lane with no net only widens the gap
         for net in nets:
             LANE[(name, net)] = [y, y + width, None, None]
         y += width + GAP
@@ -323,7 +324,8 @@ y = channel("pk", y, [(1.5, "e1p"), (1.5, "e1n"), (0.6, "e2p"), (0.6, "e2n"), (1
 yk2, y = row_at(y, True)
 y = channel("kmid", y, [(0.6, "vcas")])
 yk1, y = row_at(y, False)
-y = channel("ktop", y, [(1.5, "c1p"), (1.5, "c1n"), (1.5, "rlp"), (1.5, "rln")])
+# lane order swapped against the pk channel, so each side sees the same neighbours
+y = channel("ktop", y, [(1.5, "c1n"), (1.5, "c1p"), (1.5, "rln"), (1.5, "rlp")])
 npn_rows(px, [(yp2, True, p_row2), (yp1, False, p_row1)], P_TYPES,
          [("pmid", "pbot"), ("pk", "pmid")])
 npn_rows(kx, [(yk2, True, k_row2), (yk1, False, k_row1)], K_TYPES,
@@ -449,7 +451,8 @@ def side(sx, h, rlo, b, i_sw):
     low = ["Qh"] * N_STEER + [None] * (n - 2 * N_STEER) + ["Qt"] * N_STEER
     c = "s" + h
     if ("clk", "gnd_b") not in LANE:
-        channel("clk", y_sef, [(0.6, net) for net in CLK])
+        channel("clk", y_sef, [(0.5, "vcas_h"), (0.6, "gnd_a"), (0.3,), (0.5, "ck_h"), (0.3,), (0.6, "gnd_c"),
+                               (0.3,), (0.5, "ck_t"), (0.3,), (0.6, "gnd_b")])
     yl, y = row_at(LANE[("clk", "gnd_b")][1], False)
     y = channel(c + "mid", y, [(1.5, i_sw), (1.5, "ch" + h, "e" + h), (0.8, "vcas_h", b)])
     yu, y = row_at(y, False)
@@ -499,14 +502,14 @@ def side(sx, h, rlo, b, i_sw):
 
 x_arr = cx[-1] + CH / 2 + 0.6
 # clock lines under the hold array's grounded plates, gnd between them
-CLK = ["gnd_a", "ck_h", "gnd_c", "ck_t", "gnd_d", "vcas_h", "gnd_b"]
+CLK = ["vcas_h", "gnd_a", "ck_h", "gnd_c", "ck_t", "gnd_b"]
 side(-1, "hp", "rln", "bp", "i_swp")
 side(1, "hn", "rlp", "bn", "i_swn")
 for net in CLK:
     reach("clk", net, -x_edge, x_edge)
 for net in ("ck_h", "ck_t", "vcas_h"):
     port("m3", net, -x_edge + 0.5, sum(LANE[("clk", net)][:2]) / 2)
-for net in CLK[::2]:
+for net in CLK[1::2]:
     y0, y1 = LANE[("clk", net)][:2]
     for x in (-10.0, 10.0):
         stack("m3", "m5", x - 0.6, y0, x + 0.6, y1)
