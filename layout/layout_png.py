@@ -1,0 +1,17 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                   "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+# device cells' own text would cover the drawing at this size
+view.set_config("text-visible", "false")
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+view.save_image(png, 900, 1000)
