@@ -21,7 +21,7 @@ N_CH = 4
 
 # matched resistors are drawn as parallel segments, interleaved A B B A;
 # LVS merges them back into the schematic's one device
-SEG = 2
+SEGMENTS = 2
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tha_core.gds"
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -35,24 +35,25 @@ LAYER = {
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = ["v1", "v2", "v3", "v4", "tv1"]
-# cut: size, space, enclosure
+# size, space, enclosure
 CUT = {"cont": (0.16, 0.20, 0.07), "v1": (0.19, 0.29, 0.05), "v2": (0.19, 0.29, 0.05),
        "v3": (0.19, 0.29, 0.05), "v4": (0.19, 0.29, 0.05), "tv1": (0.42, 0.42, 0.42),
        "vmim": (0.42, 0.84, 0.36)}
-PX = 5.8            # npn pitch: neighbours share one side of the substrate ring
-GAP = 0.4           # lane to lane
+# neighbouring npn cells share one side of their substrate rings
+PITCH = 5.8
+LANE_GAP = 0.4
 GRID = 0.005
 
-lib = gdstk.Library("tha_core", unit=1e-6, precision=1e-9)
-kit = {c.name: c for c in gdstk.read_gds(KIT).cells}
+library = gdstk.Library("tha_core", unit=1e-6, precision=1e-9)
+kit = {cell.name: cell for cell in gdstk.read_gds(KIT).cells}
 NPN = kit["npn13G2"]
-for c in [NPN] + NPN.dependencies(True):
-    lib.add(c)
-top = lib.new_cell("tha_core")
+for cell in [NPN] + NPN.dependencies(True):
+    library.add(cell)
+top = library.new_cell("tha_core")
 
 
-def snap(v):
-    return round(v / GRID) * GRID
+def snap(value):
+    return round(value / GRID) * GRID
 
 
 def box(layer, x0, y0, x1, y1):
@@ -62,21 +63,29 @@ def box(layer, x0, y0, x1, y1):
 
 
 def cuts(name, x0, y0, x1, y1):
-    a, sp, e = CUT[name]
+    size, space, enclosure = CUT[name]
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
-    nx = int((x1 - x0 - 2 * e + sp) / (a + sp) + 1e-6)
-    ny = int((y1 - y0 - 2 * e + sp) / (a + sp) + 1e-6)
-    assert nx > 0 and ny > 0, (name, x0, y0, x1, y1)
-    ox = snap((x0 + x1 - nx * (a + sp) + sp) / 2)
-    oy = snap((y0 + y1 - ny * (a + sp) + sp) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            box(name, ox + i * (a + sp), oy + j * (a + sp), ox + i * (a + sp) + a, oy + j * (a + sp) + a)
+    columns = int((x1 - x0 - 2 * enclosure + space) / (size + space) + 1e-6)
+    rows = int((y1 - y0 - 2 * enclosure + space) / (size + space) + 1e-6)
+    assert columns > 0 and rows > 0, (name, x0, y0, x1, y1)
+    x_start = snap((x0 + x1 - columns * (size + space) + space) / 2)
+    y_start = snap((y0 + y1 - rows * (size + space) + space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x_start + i * (size + space), y_start + j * (size + space)
+            box(name, x, y, x + size, y + size)
 
 
-def stack(lo, hi, x0, y0, x1, y1):
-    i, j = METALS.index(lo), METALS.index(hi)
+def topvia(x, y, count):
+    """TopVia1 in a row, centred on (x, y)"""
+    x0 = x - (count * 0.84 - 0.42) / 2
+    for i in range(count):
+        box("tv1", x0 + i * 0.84, y - 0.21, x0 + i * 0.84 + 0.42, y + 0.21)
+
+
+def stack(low, high, x0, y0, x1, y1):
+    i, j = METALS.index(low), METALS.index(high)
     for k in range(i, j + 1):
         box(METALS[k], x0, y0, x1, y1)
     for k in range(i, j):
@@ -84,52 +93,51 @@ def stack(lo, hi, x0, y0, x1, y1):
 
 
 def port(layer, name, x, y):
-    num = LAYER[layer][0]
-    top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)), layer=num, datatype=2))
-    top.add(gdstk.Label(name, (snap(x), snap(y)), layer=num, texttype=2))
+    number = LAYER[layer][0]
+    top.add(gdstk.rectangle((snap(x - 0.1), snap(y - 0.1)), (snap(x + 0.1), snap(y + 0.1)),
+                            layer=number, datatype=2))
+    top.add(gdstk.Label(name, (snap(x), snap(y)), layer=number, texttype=2))
 
 
-# lanes: horizontal Metal3 tracks in the channels between device rows
+# lanes: Metal3 tracks across the channels between device rows, one net
+# each, or several nets in line when their spans do not overlap
 LANE = {}
 
 
 def channel(name, y, lanes):
-    """lanes bottom to top as (width, net, net, ...); returns the top"""
+    """lanes bottom to top as (width, net, ...); one with no net is a gap"""
     for width, *nets in lanes:
-        # a lane with no net only widens the gap
         for net in nets:
             LANE[(name, net)] = [y, y + width, None, None]
-        y += width + GAP
-    return y - GAP
+        y += width + LANE_GAP
+    return y - LANE_GAP
 
 
-def reach(chan, net, x0, x1):
-    lane = LANE[(chan, net)]
+def reach(name, net, x0, x1):
+    lane = LANE[(name, net)]
     lane[2] = min(x0, x1) if lane[2] is None else min(lane[2], x0, x1)
     lane[3] = max(x0, x1) if lane[3] is None else max(lane[3], x0, x1)
     return lane
 
 
-def stub(layer, chan, net, x0, x1, y, vias=None):
-    """a vertical stub from y into its lane, with the vias down from Metal3
-    (only over vias = (x0, x1) where the stub must keep clear of others)"""
-    y0, y1 = reach(chan, net, x0, x1)[:2]
+def stub(layer, name, net, x0, x1, y, vias=None):
+    """from y into the net's lane; the vias may keep to a narrower span"""
+    y0, y1 = reach(name, net, x0, x1)[:2]
     box(layer, x0, y, x1, y1 if y < y0 else y0)
     v0, v1 = vias or (x0, x1)
     stack(layer, "m3", v0, y0, v1, y1)
 
 
-def vertical(x, w, net, chans, ends=()):
-    """a Metal4 line joining one net's lanes in several channels"""
+def vertical(x, width, net, names, ends=()):
+    """Metal4 joining one net's lanes in several channels"""
     ys = list(ends)
-    for chan in chans:
-        y0, y1 = reach(chan, net, x - w / 2, x + w / 2)[:2]
-        cuts("v3", x - w / 2, y0, x + w / 2, y1)
+    for name in names:
+        y0, y1 = reach(name, net, x - width / 2, x + width / 2)[:2]
+        cuts("v3", x - width / 2, y0, x + width / 2, y1)
         ys += [y0, y1]
-    box("m4", x - w / 2, min(ys), x + w / 2, max(ys))
+    box("m4", x - width / 2, min(ys), x + width / 2, max(ys))
 
 
-# devices
 CENTRES = {}
 
 
@@ -138,54 +146,53 @@ def place(group, kind, x, y):
 
 
 def npn(x, y, flip, mirror, nets, up, down):
-    """one npn13G2 from the kit; C and E stubs go to the channel on the
-    collector side, B to the other; the substrate ring is tied to gnd"""
-    rot = 3.141592653589793 if mirror else 0
-    top.add(gdstk.Reference(NPN, (x, y), rotation=rot, x_reflection=flip != mirror))
-    s, m = (-1 if flip else 1), (-1 if mirror else 1)
-    cside, bside = (up, down) if not flip else (down, up)
-    c, b, e = nets
+    """collector and emitter to the channel on the collector's side, base
+    to the other"""
+    turn = 3.141592653589793 if mirror else 0
+    top.add(gdstk.Reference(NPN, (x, y), rotation=turn, x_reflection=flip != mirror))
+    sy, sx = (-1 if flip else 1), (-1 if mirror else 1)
+    collector_side, base_side = (up, down) if not flip else (down, up)
+    collector, base, emitter = nets
     # collector: vias up from the bar, then Metal2 beside the emitter's
-    box("m1", x + m * 0.3, y + s * 1.01, x + m * 0.925, y + s * 2.7)
-    cuts("v1", x + m * 0.3, y + s * 1.06, x + m * 0.925, y + s * 2.7)
-    stub("m2", cside, c, x + m * 0.3, x + m * 0.925, y + s * 1.06)
-    stub("m2", cside, e, x - m * 0.925, x - m * 0.3, y)
-    bx = (-0.925, -0.35) if not flip else (0.35, 0.925)
-    stub("m1", bside, b, x + m * bx[0], x + m * bx[1], y - s * 1.14)
-    # ring ties: contacts on the sides, and on the ends clear of the stubs
-    for xs in (x - 2.9, x + 2.9):
-        cuts("cont", xs - 0.2, y + s * -3.05, xs + 0.2, y + s * 3.5)
-        box("m1", xs - 0.2, y + s * -3.1, xs + 0.2, y + s * 3.55)
-    for yy, pieces in ((3.08, ((-2.6, 2.6),)),
-                       (-3.13, ((-2.6, -1.225), (-0.05, 2.6)) if not flip else ((-2.6, 0.05), (1.225, 2.6)))):
-        for p0, p1 in pieces:
-            cuts("cont", x + m * p0, y + s * yy, x + m * p1, y + s * (yy + 0.5))
-            box("m1", x + m * (p0 - 0.5 if p0 < -2 else p0), y + s * (yy + 0.05),
-                x + m * (p1 + 0.5 if p1 > 2 else p1), y + s * (yy + 0.45))
+    box("m1", x + sx * 0.3, y + sy * 1.01, x + sx * 0.925, y + sy * 2.7)
+    cuts("v1", x + sx * 0.3, y + sy * 1.06, x + sx * 0.925, y + sy * 2.7)
+    stub("m2", collector_side, collector, x + sx * 0.3, x + sx * 0.925, y + sy * 1.06)
+    stub("m2", collector_side, emitter, x - sx * 0.925, x - sx * 0.3, y)
+    base_x = (-0.925, -0.35) if not flip else (0.35, 0.925)
+    stub("m1", base_side, base, x + sx * base_x[0], x + sx * base_x[1], y - sy * 1.14)
+    # substrate ring to gnd: sides, then ends clear of the base stub
+    for x_side in (x - 2.9, x + 2.9):
+        cuts("cont", x_side - 0.2, y - sy * 3.05, x_side + 0.2, y + sy * 3.5)
+        box("m1", x_side - 0.2, y - sy * 3.1, x_side + 0.2, y + sy * 3.55)
+    base_end = ((-2.6, -1.225), (-0.05, 2.6)) if not flip else ((-2.6, 0.05), (1.225, 2.6))
+    for y_end, pieces in ((3.08, ((-2.6, 2.6),)), (-3.13, base_end)):
+        for left, right in pieces:
+            cuts("cont", x + sx * left, y + sy * y_end, x + sx * right, y + sy * (y_end + 0.5))
+            box("m1", x + sx * (left - 0.5 if left < -2 else left), y + sy * (y_end + 0.05),
+                x + sx * (right + 0.5 if right > 2 else right), y + sy * (y_end + 0.45))
 
 
 def ring_strips(xs, y0, y1):
-    """gnd Metal1 across a channel, joining the rings of two rows"""
+    """gnd across a channel, joining two rows' rings"""
     for x in xs:
         box("m1", x - 0.2, y0, x + 0.2, y1)
 
 
-def npn_rows(xs, rows, types, up_down, mirror=False):
-    for (y, flip, kinds), (up, down) in zip(rows, up_down):
-        for x, k in zip(xs, kinds):
-            if k is None:
-                continue
-            npn(x, y, flip, mirror, types[k][1], up, down)
-            place(types[k][0], k, x, y)
+def npn_rows(xs, rows, types, channels, mirror=False):
+    for (y, flip, names), (up, down) in zip(rows, channels):
+        for x, name in zip(xs, names):
+            if name is not None:
+                npn(x, y, flip, mirror, types[name][1], up, down)
+                place(types[name][0], name, x, y)
 
 
 def rppd(x, y, w, l):
-    """body from (x, y), w wide, l long upwards; Metal1 heads below and above"""
+    """body from (x, y) upwards; returns the heads' spans"""
     box("poly", x, y - 0.43, x + w, y + l + 0.43)
-    for yc in (y - 0.36, y + l + 0.2):
-        box("cont", x + 0.07, yc, x + w - 0.07, yc + 0.16)
-    for ym in (y - 0.43, y + l + 0.13):
-        box("m1", x + 0.02, ym, x + w - 0.02, ym + 0.3)
+    for y_cont in (y - 0.36, y + l + 0.2):
+        box("cont", x + 0.07, y_cont, x + w - 0.07, y_cont + 0.16)
+    for y_metal in (y - 0.43, y + l + 0.13):
+        box("m1", x + 0.02, y_metal, x + w - 0.02, y_metal + 0.3)
     box("psd", x - 0.18, y - 0.61, x + w + 0.18, y + l + 0.61)
     box("ext", x - 0.18, y - 0.61, x + w + 0.18, y + l + 0.61)
     for layer in ("sal", "ext"):
@@ -197,10 +204,10 @@ def rppd(x, y, w, l):
 
 def rsil(x, y, w, l):
     box("poly", x, y - 0.35, x + w, y + l + 0.35)
-    for yc in (y - 0.28, y + l + 0.12):
-        box("cont", x + 0.07, yc, x + w - 0.07, yc + 0.16)
-    for ym in (y - 0.33, y + l + 0.07):
-        box("m1", x + 0.02, ym, x + w - 0.02, ym + 0.26)
+    for y_cont in (y - 0.28, y + l + 0.12):
+        box("cont", x + 0.07, y_cont, x + w - 0.07, y_cont + 0.16)
+    for y_metal in (y - 0.33, y + l + 0.07):
+        box("m1", x + 0.02, y_metal, x + w - 0.02, y_metal + 0.26)
     box("ext", x - 0.18, y - 0.53, x + w + 0.18, y + l + 0.53)
     for layer in ("polyres", "heatres", "res"):
         box(layer, x, y, x + w, y + l)
@@ -208,25 +215,31 @@ def rsil(x, y, w, l):
 
 
 def cmim(x, y, w, l):
-    """MIM from (x, y); Metal5 bottom plate, TopMetal1 top plate at least 1.64 wide"""
+    """the top plate keeps TopMetal1's 1.64 um width on small caps"""
     box("mim", x, y, x + w, y + l)
     box("m5", x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
     cuts("vmim", x, y, x + w, y + l)
-    i0 = min(0.08, (w - 1.64) / 2)
-    j0 = min(0.08, (l - 1.64) / 2)
-    box("tm1", x + i0, y + j0, x + w - i0, y + l - j0)
+    inset_x, inset_y = min(0.08, (w - 1.64) / 2), min(0.08, (l - 1.64) / 2)
+    box("tm1", x + inset_x, y + inset_y, x + w - inset_x, y + l - inset_y)
 
 
-def interleaved(group, x0, y, w, l, names, gap=1.0, draw=rppd):
-    """one row of resistor segments; names left to right; returns heads"""
+def segments(group, x, y, w, l, names, gap=1.0):
+    """resistor segments left to right; returns their heads by name"""
     heads = {}
-    x = x0
     for name in names:
-        bottom, top_ = draw(x, y, w, l)
-        heads.setdefault(name, []).append((x, bottom, top_))
+        bottom, top_head = rppd(x, y, w, l)
+        heads.setdefault(name, []).append((x, bottom, top_head))
         place(group, name, x + w / 2, y + l / 2)
         x += w + gap
     return heads
+
+
+def merge(*dicts):
+    out = {}
+    for d in dicts:
+        for key, value in d.items():
+            out.setdefault(key, []).extend(value)
+    return out
 
 
 def alternate(a, b, n):
@@ -234,7 +247,6 @@ def alternate(a, b, n):
 
 
 def abba(a, b, n):
-    """A B B A for n segments of each (n even)"""
     half = alternate(a, b, n)
     return half + half[::-1]
 
@@ -247,302 +259,280 @@ def rowpair(a, b, n):
 def clear(x0, x1, keepouts):
     """the widest part of x0..x1 outside the keep-outs"""
     parts = [(x0, x1)]
-    for k0, k1 in keepouts:
-        parts = [q for a, b in parts for q in ((a, min(b, k0)), (max(a, k1), b)) if q[1] - q[0] > 0]
-    best = max(parts, key=lambda q: q[1] - q[0])
+    for low, high in keepouts:
+        parts = [part for a, b in parts for part in ((a, min(b, low)), (max(a, high), b))
+                 if part[1] - part[0] > 0]
+    best = max(parts, key=lambda part: part[1] - part[0])
     assert best[1] - best[0] >= 0.35, (x0, x1)
     return best
 
 
-def ring_y(flip):
-    """the substrate ring's extent about a cell's origin"""
-    return (-3.58, 3.13) if flip else (-3.13, 3.58)
-
-
 def row_at(y, flip):
-    """origin of a row whose ring starts 0.3 above y; returns origin and top"""
-    lo, hi = ring_y(flip)
-    yo = snap(y + 0.3 - lo)
-    return yo, yo + hi + 0.3
+    """origin of an npn row whose ring starts 0.3 above y, and its top"""
+    low, high = (-3.58, 3.13) if flip else (-3.13, 3.58)
+    origin = snap(y + 0.3 - low)
+    return origin, origin + high + 0.3
 
 
 # termination
-y = 0.0
-cmim(-CT / 2, y, CT, CT)
-place("ct", "ct", 0, CT / 2)
-y_rt = CT + 0.6 + 0.6 + 2.4
-rt = {}
-for sx, name in ((-1, "inp"), (1, "inn")):
-    x0 = sx * (9.0 + RT[0] / 2) - RT[0] / 2
-    bottom, top_ = rppd(x0, y_rt, RT[0], RT[1])
-    # centre tap: the cap's top plate reaches down to the two heads
-    ylo = CT + 0.6 + 0.6
-    stack("m1", "tm1", x0 + 0.02, ylo, x0 + RT[0] - 0.02, bottom[1])
-    box("tm1", x0 + 0.02, CT - 1.0, x0 + RT[0] - 0.02, ylo)
-    rt[name] = (x0, top_)
+PAIR_TYPES = {"A": ("main", ("c1p", "inp", "e1p")), "B": ("main", ("c1n", "inn", "e1n")),
+              "a": ("comp", ("c1n", "inp", "e2p")), "b": ("comp", ("c1p", "inn", "e2n"))}
+CASCODE_TYPES = {"A": ("cascode", ("rln", "vcas", "c1p")), "B": ("cascode", ("rlp", "vcas", "c1n"))}
+main_rows = rowpair("A", "B", N_MAIN)
+comp_rows = rowpair("a", "b", N_COMP)
+pair_rows = [comp[:N_COMP // 2] + main + comp[N_COMP // 2:] for main, comp in zip(main_rows, comp_rows)]
+cascode_rows = rowpair("A", "B", N_CAS)
+pair_x = [(i - (len(pair_rows[0]) - 1) / 2) * PITCH for i in range(len(pair_rows[0]))]
+cascode_x = [(i - (N_CAS - 1) / 2) * PITCH for i in range(N_CAS)]
+pair_bounds = sorted(set(x + d for x in pair_x for d in (-PITCH / 2, PITCH / 2)))
+cascode_bounds = sorted(set(x + d for x in cascode_x for d in (-PITCH / 2, PITCH / 2)))
+x_input = max(pair_x) - 1.5
+x_spine = max(pair_bounds) + 0.8
+
+cmim(-CT / 2, 0.0, CT, CT)
+y_tap = CT + 1.2
+y_termination = y_tap + 2.4
+termination = {}
+for sign, net in ((-1, "inp"), (1, "inn")):
+    x0 = sign * x_input - RT[0] / 2
+    bottom, top_head = rppd(x0, y_termination, RT[0], RT[1])
+    # centre tap: the cap's top plate reaches up under both heads
+    stack("m1", "tm1", x0 + 0.02, y_tap, x0 + RT[0] - 0.02, bottom[1])
+    box("tm1", x0 + 0.02, CT - 1.0, x0 + RT[0] - 0.02, y_tap)
+    stack("m1", "m4", sign * x_input - 0.5, top_head[0], sign * x_input + 0.5, top_head[0] + 0.8)
+    port("m4", net, sign * x_input, top_head[0] + 0.4)
+    termination[net] = top_head
 
 # tails
-y = top_[1] + 0.6 + 0.8
-y = channel("tail", y, [(0.8, "i_comp"), (4.0, "i_main")]) + 0.6
-ncomb = abba("p", "n", SEG)
-rm_names = abba("mp", "mn", SEG)
-rc_names = abba("cp", "cn", SEG)
-nrm, nrc = len(rm_names), len(rc_names)
-rw, cw = RM[0] / SEG, RC[0] / SEG
-width = nrm * rw + nrc * cw + (nrm + nrc - 1) * 1.0
-x0 = -width / 2
-half = nrm // 2
-tails = {}
-tails.update(interleaved("rm", x0, y + 0.43, rw, RM[1], rm_names[:half]))
-xc = x0 + half * (rw + 1.0)
-for k, v in interleaved("rc", xc, y + 0.43, cw, RC[1], rc_names).items():
-    tails.setdefault(k, []).extend(v)
-xm = xc + nrc * (cw + 1.0)
-for k, v in interleaved("rm", xm, y + 0.43, rw, RM[1], rm_names[half:]).items():
-    tails.setdefault(k, []).extend(v)
+y = channel("tail", top_head[1] + 1.4, [(0.8, "i_comp"), (4.0, "i_main")]) + 0.6
+main_names = abba("mp", "mn", SEGMENTS)
+comp_names = abba("cp", "cn", SEGMENTS)
+main_w, comp_w = RM[0] / SEGMENTS, RC[0] / SEGMENTS
+half = len(main_names) // 2
+width = 2 * half * main_w + len(comp_names) * comp_w + (2 * half + len(comp_names) - 1) * 1.0
+x_comp = -width / 2 + half * (main_w + 1.0)
+x_main = x_comp + len(comp_names) * (comp_w + 1.0)
+tails = merge(segments("rm", -width / 2, y + 0.43, main_w, RM[1], main_names[:half]),
+              segments("rc", x_comp, y + 0.43, comp_w, RC[1], comp_names),
+              segments("rm", x_main, y + 0.43, main_w, RM[1], main_names[half:]))
 y_heads = y + 0.43 + max(RM[1], RC[1]) + 0.43
 
-# pairs and cascodes
-P_TYPES = {"A": ("main", ("c1p", "inp", "e1p")), "B": ("main", ("c1n", "inn", "e1n")),
-           "a": ("comp", ("c1n", "inp", "e2p")), "b": ("comp", ("c1p", "inn", "e2n"))}
-K_TYPES = {"A": ("cas", ("rln", "vcas", "c1p")), "B": ("cas", ("rlp", "vcas", "c1n"))}
-m1, m2 = rowpair("A", "B", N_MAIN)
-c1, c2 = rowpair("a", "b", N_COMP)
-p_row1 = c1[:N_COMP // 2] + m1 + c1[N_COMP // 2:]
-p_row2 = c2[:N_COMP // 2] + m2 + c2[N_COMP // 2:]
-k_row1, k_row2 = rowpair("A", "B", N_CAS)
-px = [(i - (len(p_row1) - 1) / 2) * PX for i in range(len(p_row1))]
-kx = [(i - (len(k_row1) - 1) / 2) * PX for i in range(len(k_row1))]
-
+# pairs and cascodes, each in two rows, the lower row flipped
 y = channel("pbot", y_heads + 0.4, [(0.6, "e2n"), (0.6, "e2p"), (1.5, "e1n"), (1.5, "e1p"),
                                      (1.5, "c1n"), (1.5, "c1p")])
-yp2, y = row_at(y, True)
+y_pair_low, y = row_at(y, True)
 y = channel("pmid", y, [(0.6, "inn"), (0.6, "inp")])
-yp1, y = row_at(y, False)
+y_pair_high, y = row_at(y, False)
 y = channel("pk", y, [(1.5, "e1p"), (1.5, "e1n"), (0.6, "e2p"), (0.6, "e2n"), (1.5, "c1p"),
                       (1.5, "c1n"), (1.5, "rlp"), (1.5, "rln")])
-yk2, y = row_at(y, True)
+y_cascode_low, y = row_at(y, True)
 y = channel("kmid", y, [(0.6, "vcas")])
-yk1, y = row_at(y, False)
+y_cascode_high, y = row_at(y, False)
 # lane order swapped against the pk channel, so each side sees the same neighbours
 y = channel("ktop", y, [(1.5, "c1n"), (1.5, "c1p"), (1.5, "rln"), (1.5, "rlp")])
-npn_rows(px, [(yp2, True, p_row2), (yp1, False, p_row1)], P_TYPES,
-         [("pmid", "pbot"), ("pk", "pmid")])
-npn_rows(kx, [(yk2, True, k_row2), (yk1, False, k_row1)], K_TYPES,
-         [("kmid", "pk"), ("ktop", "kmid")])
-pb = [x + d for x in px for d in (-PX / 2, PX / 2)]
-kb = [x + d for x in kx for d in (-PX / 2, PX / 2)]
-ring_strips(sorted(set(pb)), yp2 - 3.1, yp1 - 3.1)
-ring_strips(sorted(set(kb)), yp1 + 3.55, yk2 - 3.55)
-ring_strips(sorted(set(kb)), yk2 + 3.1, yk1 - 3.1)
+npn_rows(pair_x, [(y_pair_low, True, pair_rows[1]), (y_pair_high, False, pair_rows[0])],
+         PAIR_TYPES, [("pmid", "pbot"), ("pk", "pmid")])
+npn_rows(cascode_x, [(y_cascode_low, True, cascode_rows[1]), (y_cascode_high, False, cascode_rows[0])],
+         CASCODE_TYPES, [("kmid", "pk"), ("ktop", "kmid")])
+ring_strips(pair_bounds, y_pair_low - 3.1, y_pair_high - 3.1)
+ring_strips(cascode_bounds, y_pair_high + 3.55, y_cascode_low - 3.55)
+ring_strips(cascode_bounds, y_cascode_low + 3.1, y_cascode_high - 3.1)
 # pair rings to the gnd spines
-for yy in (yp1, yp2):
-    xe = max(pb)
-    for sx in (-1, 1):
-        box("m1", sx * (xe - 0.2), yy - 0.6, sx * (xe + 1.3), yy + 0.6)
-        stack("m1", "m5", sx * (xe + 0.3), yy - 0.6, sx * (xe + 1.3), yy + 0.6)
+x_ring = max(pair_bounds)
+for y_row in (y_pair_high, y_pair_low):
+    for sign in (-1, 1):
+        box("m1", sign * (x_ring - 0.2), y_row - 0.6, sign * (x_ring + 1.3), y_row + 0.6)
+        stack("m1", "m5", sign * (x_ring + 0.3), y_row - 0.6, sign * (x_ring + 1.3), y_row + 0.6)
 
-# tail resistor heads
-for name, net, chan_net in (("mp", "e1p", "i_main"), ("mn", "e1n", "i_main"),
-                            ("cp", "e2p", "i_comp"), ("cn", "e2n", "i_comp")):
-    for x, bottom, top_ in tails[name]:
-        w = rw if name[0] == "m" else cw
-        # clear of the pair's emitter stubs above
-        vias = clear(x + 0.02, x + w - 0.02, [(q - 1.225, q) for q in px])
-        stub("m1", "pbot", net, x + 0.02, x + w - 0.02, top_[0], vias)
-        stub("m1", "tail", chan_net, x + 0.2, x + w - 0.2, bottom[1])
+# tail resistor heads, their vias clear of the pair's emitter stubs
+for name, net, tail in (("mp", "e1p", "i_main"), ("mn", "e1n", "i_main"),
+                        ("cp", "e2p", "i_comp"), ("cn", "e2n", "i_comp")):
+    w = main_w if name[0] == "m" else comp_w
+    for x, bottom, top_head in tails[name]:
+        vias = clear(x + 0.02, x + w - 0.02, [(q - 1.225, q) for q in pair_x])
+        stub("m1", "pbot", net, x + 0.02, x + w - 0.02, top_head[0], vias)
+        stub("m1", "tail", tail, x + 0.2, x + w - 0.2, bottom[1])
 
-# load and base resistors
-y_r = y + 0.4 + 0.43
-rl_names = abba("lp", "ln", SEG)
-rb_names = abba("bp", "bn", SEG)
-lw, bw = RL[0] / SEG, RB[0] / SEG
-half = len(rl_names) // 2
-width = len(rl_names) * lw + len(rb_names) * bw + (len(rl_names) + len(rb_names) - 1) * 1.0
-x0 = -width / 2
-loads = interleaved("rl", x0, y_r, lw, RL[1], rl_names[:half])
-xb = x0 + half * (lw + 1.0)
-for k, v in interleaved("rb", xb, y_r, bw, RB[1], rb_names).items():
-    loads.setdefault(k, []).extend(v)
-xl = xb + len(rb_names) * (bw + 1.0)
-for k, v in interleaved("rl", xl, y_r, lw, RL[1], rl_names[half:]).items():
-    loads.setdefault(k, []).extend(v)
-y = y_r + max(RL[1], RB[1]) + 0.43 + 0.4
+# load and base resistors, their vias clear of the cascodes' collector stubs
+y_loads = y + 0.83
+load_names = abba("lp", "ln", SEGMENTS)
+base_names = abba("bp", "bn", SEGMENTS)
+load_w, base_w = RL[0] / SEGMENTS, RB[0] / SEGMENTS
+half = len(load_names) // 2
+width = 2 * half * load_w + len(base_names) * base_w + (2 * half + len(base_names) - 1) * 1.0
+x_base = -width / 2 + half * (load_w + 1.0)
+x_load = x_base + len(base_names) * (base_w + 1.0)
+loads = merge(segments("rl", -width / 2, y_loads, load_w, RL[1], load_names[:half]),
+              segments("rb", x_base, y_loads, base_w, RB[1], base_names),
+              segments("rl", x_load, y_loads, load_w, RL[1], load_names[half:]))
+y = y_loads + max(RL[1], RB[1]) + 0.83
 y_hold = channel("rtop", y, [(3.0, "vcc"), (0.6, "bp"), (0.6, "bn")])
 for name, down, up in (("lp", "rlp", "vcc"), ("ln", "rln", "vcc"),
                        ("bp", "rlp", "bp"), ("bn", "rln", "bn")):
-    for x, bottom, top_ in loads[name]:
-        w = lw if name[0] == "l" else bw
-        # clear of the cascodes' collector stubs below
-        vias = clear(x + 0.02, x + w - 0.02, [(q, q + 1.225) for q in kx])
+    w = load_w if name[0] == "l" else base_w
+    for x, bottom, top_head in loads[name]:
+        vias = clear(x + 0.02, x + w - 0.02, [(q, q + 1.225) for q in cascode_x])
         stub("m1", "ktop", down, x + 0.02, x + w - 0.02, bottom[1], vias)
-        stub("m1", "rtop", up, x + 0.2, x + w - 0.2, top_[0])
+        stub("m1", "rtop", up, x + 0.2, x + w - 0.2, top_head[0])
 
-# centre column verticals
+# centre column
 vertical(-1.25, 2.0, "c1p", ("pbot", "pk", "ktop"))
 vertical(1.25, 2.0, "c1n", ("pbot", "pk", "ktop"))
 vertical(-4.5, 2.0, "e1p", ("pbot", "pk"))
 vertical(4.5, 2.0, "e1n", ("pbot", "pk"))
 vertical(-7.0, 1.0, "e2p", ("pbot", "pk"))
 vertical(7.0, 1.0, "e2n", ("pbot", "pk"))
-xr = max(kb) - 1.2
-vertical(-xr, 1.5, "rln", ("pk", "ktop"))
-vertical(xr, 1.5, "rlp", ("pk", "ktop"))
-xi = max(px) - 1.5
-for sx, net in ((-1, "inp"), (1, "inn")):
-    x0, top_ = rt[net]
-    stack("m1", "m4", sx * xi - 0.5, top_[0], sx * xi + 0.5, top_[0] + 0.8)
-    vertical(sx * xi, 1.0, net, ("pmid",), ends=(top_[0],))
-    port("m4", net, sx * xi, top_[0] + 0.4)
+x_rl = max(cascode_bounds) - 1.2
+vertical(-x_rl, 1.5, "rln", ("pk", "ktop"))
+vertical(x_rl, 1.5, "rlp", ("pk", "ktop"))
+for sign, net in ((-1, "inp"), (1, "inn")):
+    vertical(sign * x_input, 1.0, net, ("pmid",), ends=(termination[net][0],))
 
-def topvia(xc, yc, n):
-    """n TopVia1 in a row, centred"""
-    x0 = xc - (n * 0.84 - 0.42) / 2
-    for i in range(n):
-        box("tv1", x0 + i * 0.84, yc - 0.21, x0 + i * 0.84 + 0.42, yc + 0.21)
-
-
-# hold capacitors: 2 x N_CH units, A B A B over B A B A, across the axis
-AX = CH + 2.0
+# hold capacitors: 2 x N_CH units, A B A B over B A B A across the axis;
+# each unit's top plate drops through an island to its lane in the middle
+UNIT_PITCH = CH + 2.0
 y_sef = y_hold + 0.6
-yc2 = y_sef + 0.6
-yc1 = yc2 + CH + 6.4
-cx = [(i - (N_CH - 1) / 2) * AX for i in range(N_CH)]
-h_row1, h_row2 = rowpair("hp", "hn", N_CH)
-for yy in (yc1, yc2):
-    box("m5", cx[0] - CH / 2 - 0.6, yy - 0.6, cx[-1] + CH / 2 + 0.6, yy + CH + 0.6)
-box("m5", -1.0, yc2 + CH, 1.0, yc1)
-ymid = (yc2 + CH + yc1) / 2
-LANE[("hold", "hp")] = [ymid + 0.3, ymid + 1.3, None, None]
-LANE[("hold", "hn")] = [ymid - 1.3, ymid - 0.3, None, None]
-for i, x in enumerate(cx):
-    left = x < 0
-    for yy, net, row1 in ((yc1, h_row1[i], True), (yc2, h_row2[i], False)):
-        cmim(x - CH / 2, yy, CH, CH)
-        place("ch", net, x, yy + CH / 2)
-        xt = x + (1.5 if left == row1 else -1.5)
-        if row1:
-            isl = (yy - 2.0, yy - 1.1)
-            box("tm1", xt - 1.1, yy - 2.25, xt + 1.1, yy + 0.5)
+y_units_low = y_sef + 0.6
+y_units_high = y_units_low + CH + 6.4
+unit_x = [(i - (N_CH - 1) / 2) * UNIT_PITCH for i in range(N_CH)]
+unit_rows = rowpair("hp", "hn", N_CH)
+for y_row in (y_units_high, y_units_low):
+    box("m5", unit_x[0] - CH / 2 - 0.6, y_row - 0.6, unit_x[-1] + CH / 2 + 0.6, y_row + CH + 0.6)
+box("m5", -1.0, y_units_low + CH, 1.0, y_units_high)
+y_middle = (y_units_low + CH + y_units_high) / 2
+LANE[("hold", "hp")] = [y_middle + 0.3, y_middle + 1.3, None, None]
+LANE[("hold", "hn")] = [y_middle - 1.3, y_middle - 0.3, None, None]
+for i, x in enumerate(unit_x):
+    for y_row, net, high in ((y_units_high, unit_rows[0][i], True), (y_units_low, unit_rows[1][i], False)):
+        cmim(x - CH / 2, y_row, CH, CH)
+        place("ch", net, x, y_row + CH / 2)
+        x_tab = x + (1.5 if (x < 0) == high else -1.5)
+        if high:
+            island = (y_row - 2.0, y_row - 1.1)
+            box("tm1", x_tab - 1.1, y_row - 2.25, x_tab + 1.1, y_row + 0.5)
         else:
-            isl = (yy + CH + 1.1, yy + CH + 2.0)
-            box("tm1", xt - 1.1, yy + CH - 0.5, xt + 1.1, yy + CH + 2.25)
-        stack("m4", "m5", xt - 0.73, isl[0], xt + 0.73, isl[1])
-        topvia(xt, (isl[0] + isl[1]) / 2, 2)
-        vertical(xt, 1.46, net, ("hold",), ends=isl)
+            island = (y_row + CH + 1.1, y_row + CH + 2.0)
+            box("tm1", x_tab - 1.1, y_row + CH - 0.5, x_tab + 1.1, y_row + CH + 2.25)
+        stack("m4", "m5", x_tab - 0.73, island[0], x_tab + 0.73, island[1])
+        topvia(x_tab, (island[0] + island[1]) / 2, 2)
+        vertical(x_tab, 1.46, net, ("hold",), ends=island)
 
-# supply rail and the loads' feed
-y_rail = yc1 + CH + 0.6 + 2.0
+y_rail = y_units_high + CH + 2.6
+x_units = unit_x[-1] + CH / 2 + 0.6
 x_edge = 0.0
+# clock lines under the hold array's grounded plates, gnd between them
+CLOCK_LANES = [(0.5, "vcas_h"), (0.6, "gnd_a"), (0.3,), (0.5, "ck_h"), (0.3,), (0.6, "gnd_c"),
+               (0.3,), (0.5, "ck_t"), (0.3,), (0.6, "gnd_b")]
+channel("clk", y_sef, CLOCK_LANES)
 
 
-def side(sx, h, rlo, b, i_sw):
+def follower(sign, hold, load_other, base, i_sw):
     """one switched emitter follower with its damping resistor and CFF;
-    sx = -1 draws the hp side left of the axis, +1 its mirror"""
+    sign -1 draws the hp side left of the axis, +1 its mirror"""
     global x_edge
-    n = N_STEER + N_QF
-    x_cff = x_arr + 1.6 + CFF / 2
-    x_rs = x_arr + 1.6 + CFF + 0.6 + 0.8
-    x_in = x_rs + RS[0] + 1.0 + 3.35
-    xs = [sx * (x_in + (n - 1 - j) * PX) for j in range(n)]
-    types = {"QF": ("qf" + h, ("vcc", b, "e" + h)), "Qhc": ("qhc" + h, (b, "vcas_h", "ch" + h)),
-             "Qt": ("qt" + h, ("e" + h, "ck_t", i_sw)), "Qh": ("qh" + h, ("ch" + h, "ck_h", i_sw))}
-    up = ["Qhc"] * N_STEER + ["QF"] * N_QF
-    low = ["Qh"] * N_STEER + [None] * (n - 2 * N_STEER) + ["Qt"] * N_STEER
-    c = "s" + h
-    if ("clk", "gnd_b") not in LANE:
-        channel("clk", y_sef, [(0.5, "vcas_h"), (0.6, "gnd_a"), (0.3,), (0.5, "ck_h"), (0.3,), (0.6, "gnd_c"),
-                               (0.3,), (0.5, "ck_t"), (0.3,), (0.6, "gnd_b")])
-    yl, y = row_at(LANE[("clk", "gnd_b")][1], False)
-    y = channel(c + "mid", y, [(1.5, i_sw), (1.5, "ch" + h, "e" + h), (0.8, "vcas_h", b)])
-    yu, y = row_at(y, False)
-    channel(c + "top", y, [(1.5, "ch" + h, "e" + h), (1.5, b, "vcc")])
-    npn_rows(xs, [(yl, False, low), (yu, False, up)], types,
-             [(c + "mid", "clk"), (c + "top", c + "mid")], sx > 0)
-    bounds = sorted(set(x + d for x in xs for d in (-PX / 2, PX / 2)))
-    ring_strips(bounds, yl + 3.55, yu - 3.1)
+    columns = N_STEER + N_QF
+    x_cff = x_units + 1.6 + CFF / 2
+    x_damp = x_units + 1.6 + CFF + 1.4
+    x_inner = x_damp + RS[0] + 4.35
+    xs = [sign * (x_inner + (columns - 1 - j) * PITCH) for j in range(columns)]
+    emitter, steer = "e" + hold, "ch" + hold
+    types = {"QF": ("qf", ("vcc", base, emitter)), "Qhc": ("qhc", (base, "vcas_h", steer)),
+             "Qt": ("qt", (emitter, "ck_t", i_sw)), "Qh": ("qh", (steer, "ck_h", i_sw))}
+    upper = ["Qhc"] * N_STEER + ["QF"] * N_QF
+    lower = ["Qh"] * N_STEER + [None] * (columns - 2 * N_STEER) + ["Qt"] * N_STEER
+    middle, top_lanes = "mid" + hold, "top" + hold
+    y_lower, y = row_at(LANE[("clk", "gnd_b")][1], False)
+    y = channel(middle, y, [(1.5, i_sw), (1.5, steer, emitter), (0.8, "vcas_h", base)])
+    y_upper, y = row_at(y, False)
+    channel(top_lanes, y, [(1.5, steer, emitter), (1.5, base, "vcc")])
+    npn_rows(xs, [(y_lower, False, lower), (y_upper, False, upper)], types,
+             [(middle, "clk"), (top_lanes, middle)], sign > 0)
+    bounds = sorted(set(x + d for x in xs for d in (-PITCH / 2, PITCH / 2)))
+    ring_strips(bounds, y_lower + 3.55, y_upper - 3.1)
     for x in bounds:
-        stack("m1", "m3", x - 0.2, LANE[("clk", "gnd_b")][0], x + 0.2, yl - 3.0)
+        stack("m1", "m3", x - 0.2, LANE[("clk", "gnd_b")][0], x + 0.2, y_lower - 3.0)
     # base, steering collector and emitter joined across the rows
-    vertical((xs[N_STEER - 1] + xs[N_STEER]) / 2, 1.0, b, (c + "top", c + "mid", "rtop"))
-    vertical((xs[0] + xs[1]) / 2, 1.0, "ch" + h, (c + "top", c + "mid"))
-    vertical((xs[-1] + xs[-2]) / 2, 1.5, "e" + h, (c + "top", c + "mid"))
-    vertical(xs[0] + sx * 1.5, 0.6, "vcas_h", (c + "mid", "clk"))
-    for j in range(N_STEER, n - 1):
+    vertical((xs[N_STEER - 1] + xs[N_STEER]) / 2, 1.0, base, (top_lanes, middle, "rtop"))
+    vertical((xs[0] + xs[1]) / 2, 1.0, steer, (top_lanes, middle))
+    vertical((xs[-1] + xs[-2]) / 2, 1.5, emitter, (top_lanes, middle))
+    vertical(xs[0] + sign * 1.5, 0.6, "vcas_h", (middle, "clk"))
+    for j in range(N_STEER, columns - 1):
         x = (xs[j] + xs[j + 1]) / 2
-        vertical(x, 1.5, "vcc", (c + "top",), ends=(y_rail + 0.2,))
+        vertical(x, 1.5, "vcc", (top_lanes,), ends=(y_rail + 0.2,))
         stack("m4", "tm1", x - 0.9, y_rail + 0.2, x + 0.9, y_rail + 3.8)
     # damping resistor: the follower's emitter above, the hold lane below
-    yh0, yh1 = LANE[("hold", h)][:2]
-    xr0 = sx * x_rs - (RS[0] if sx < 0 else 0)
-    bottom, top_ = rsil(xr0, (yh0 + yh1) / 2 + 0.2, RS[0], RS[1])
-    stack("m1", "m3", xr0 + 0.02, yh0 + 0.1, xr0 + RS[0] - 0.02, yh1 - 0.1)
-    reach("hold", h, xr0, xr0 + RS[0])
-    xe = xr0 + RS[0] / 2
-    stack("m1", "m4", xe - 0.75, top_[0], xe + 0.75, top_[0] + 0.8)
-    vertical(xe, 1.5, "e" + h, (c + "top",), ends=(top_[0],))
-    port("m3", h, xe, (yh0 + yh1) / 2)
-    # CFF: bottom plate on the hold lane, top plate down to the opposite load
-    xf = sx * x_cff
-    yf = (yh0 + yh1) / 2 - CFF / 2
-    cmim(xf - CFF / 2, yf, CFF, CFF)
-    stack("m3", "m5", xf - CFF / 2 - 0.4, yh0, xf + CFF / 2 + 0.4, yh1)
-    reach("hold", h, xf - CFF / 2 - 0.4, xf + CFF / 2 + 0.4)
-    isl = (yf - 1.1 - 0.8, yf - 1.1)
-    box("tm1", xf - 0.82, isl[0] - 0.3, xf + 0.82, yf + CFF / 2)
-    stack("m4", "m5", xf - 0.6, isl[0], xf + 0.6, isl[1])
-    topvia(xf, (isl[0] + isl[1]) / 2, 1)
-    vertical(xf, 1.2, rlo, ("ktop",), ends=(isl[1],))
+    y_lane = LANE[("hold", hold)][:2]
+    x0 = sign * x_damp - (RS[0] if sign < 0 else 0)
+    bottom, top_head = rsil(x0, sum(y_lane) / 2 + 0.2, RS[0], RS[1])
+    stack("m1", "m3", x0 + 0.02, y_lane[0] + 0.1, x0 + RS[0] - 0.02, y_lane[1] - 0.1)
+    reach("hold", hold, x0, x0 + RS[0])
+    x = x0 + RS[0] / 2
+    stack("m1", "m4", x - 0.75, top_head[0], x + 0.75, top_head[0] + 0.8)
+    vertical(x, 1.5, emitter, (top_lanes,), ends=(top_head[0],))
+    port("m3", hold, x, sum(y_lane) / 2)
+    # CFF: bottom plate on the hold lane, top plate down to the other load
+    x = sign * x_cff
+    y = sum(y_lane) / 2 - CFF / 2
+    cmim(x - CFF / 2, y, CFF, CFF)
+    stack("m3", "m5", x - CFF / 2 - 0.4, y_lane[0], x + CFF / 2 + 0.4, y_lane[1])
+    reach("hold", hold, x - CFF / 2 - 0.4, x + CFF / 2 + 0.4)
+    island = (y - 1.9, y - 1.1)
+    box("tm1", x - 0.82, island[0] - 0.3, x + 0.82, y + CFF / 2)
+    stack("m4", "m5", x - 0.6, island[0], x + 0.6, island[1])
+    topvia(x, sum(island) / 2, 1)
+    vertical(x, 1.2, load_other, ("ktop",), ends=(island[1],))
     # switch tail to the edge
-    xo = xs[0] + sx * 3.0
-    reach(c + "mid", i_sw, xs[0], xo + sx * 0.5)
-    port("m3", i_sw, xo, sum(LANE[(c + "mid", i_sw)][:2]) / 2)
+    x = xs[0] + sign * 3.0
+    reach(middle, i_sw, xs[0], x + sign * 0.5)
+    port("m3", i_sw, x, sum(LANE[(middle, i_sw)][:2]) / 2)
     x_edge = max(x_edge, abs(xs[0]) + 3.35)
 
 
-x_arr = cx[-1] + CH / 2 + 0.6
-# clock lines under the hold array's grounded plates, gnd between them
-CLK = ["vcas_h", "gnd_a", "ck_h", "gnd_c", "ck_t", "gnd_b"]
-side(-1, "hp", "rln", "bp", "i_swp")
-side(1, "hn", "rlp", "bn", "i_swn")
-for net in CLK:
-    reach("clk", net, -x_edge, x_edge)
+follower(-1, "hp", "rln", "bp", "i_swp")
+follower(1, "hn", "rlp", "bn", "i_swn")
+for _, *nets in CLOCK_LANES:
+    for net in nets:
+        reach("clk", net, -x_edge, x_edge)
 for net in ("ck_h", "ck_t", "vcas_h"):
     port("m3", net, -x_edge + 0.5, sum(LANE[("clk", net)][:2]) / 2)
-for net in CLK[1::2]:
+for net in ("gnd_a", "gnd_c", "gnd_b"):
     y0, y1 = LANE[("clk", net)][:2]
     for x in (-10.0, 10.0):
         stack("m3", "m5", x - 0.6, y0, x + 0.6, y1)
+
+# supply rail and the loads' feed
 box("tm1", -x_edge, y_rail, x_edge, y_rail + 4.0)
 port("tm1", "vcc", -x_edge + 1.0, y_rail + 2.0)
 vertical(0.0, 4.0, "vcc", ("rtop",), ends=(y_rail + 0.2,))
 stack("m4", "tm1", -2.0, y_rail + 0.2, 2.0, y_rail + 3.8)
 
 # gnd spines from the termination's cap up to the hold array
-xg = max(pb) + 0.8
-for sx in (-1, 1):
-    box("m5", sx * (xg - 0.5), CT / 2, sx * (xg + 0.5), yc2)
+for sign in (-1, 1):
+    box("m5", sign * (x_spine - 0.5), CT / 2, sign * (x_spine + 0.5), y_units_low)
 port("m5", "gnd", 0.0, CT / 2)
 
-# tails, cascode bias and inputs to the edge
-for net, sx in (("i_main", -1), ("i_comp", 1)):
-    reach("tail", net, sx * (xg + 2.0), 0)
-    port("m3", net, sx * (xg + 1.5), sum(LANE[("tail", net)][:2]) / 2)
-reach("kmid", "vcas", -(xg + 2.0), 0)
-port("m3", "vcas", -(xg + 1.5), sum(LANE[("kmid", "vcas")][:2]) / 2)
+# tails and cascode bias to the edge
+for name, net, sign in (("tail", "i_main", -1), ("tail", "i_comp", 1), ("kmid", "vcas", -1)):
+    reach(name, net, sign * (x_spine + 2.0), 0)
+    port("m3", net, sign * (x_spine + 1.5), sum(LANE[(name, net)][:2]) / 2)
 
-for (chan, net), (y0, y1, x0, x1) in LANE.items():
+for (name, net), (y0, y1, x0, x1) in LANE.items():
     if x0 is not None:
         box("m3", x0, y0, x1, y1)
+# lanes in line must not touch
+spans = sorted((name, y0, x0, x1) for (name, _), (y0, _, x0, x1) in LANE.items() if x0 is not None)
+for (name, y0, _, x1), (other, y1, x2, _) in zip(spans, spans[1:]):
+    assert (name, y0) != (other, y1) or x2 > x1 + 0.5, (name, y0)
 
-# matching: every matched group shares one centroid
+# every matched group shares one centroid
 for group, kinds in CENTRES.items():
-    if len(kinds) < 2:
-        continue
-    cents = [tuple(round(sum(p[i] for p in pts) / len(pts), 6) for i in (0, 1)) for pts in kinds.values()]
-    assert len(set(cents)) == 1, (group, kinds)
-hp_units = sorted((round(-x, 6), round(y, 6)) for x, y in CENTRES["ch"]["hp"])
-assert hp_units == sorted((round(x, 6), round(y, 6)) for x, y in CENTRES["ch"]["hn"]), "Ch mirror"
+    if len(kinds) > 1:
+        centroids = {tuple(round(sum(p[i] for p in points) / len(points), 6) for i in (0, 1))
+                     for points in kinds.values()}
+        assert len(centroids) == 1, (group, kinds)
+# and the mirror about the axis maps hp's hold units onto hn's
+assert sorted((round(-x, 6), round(y, 6)) for x, y in CENTRES["ch"]["hp"]) == \
+    sorted((round(x, 6), round(y, 6)) for x, y in CENTRES["ch"]["hn"])
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
-lib.write_gds(OUT)
+library.write_gds(OUT)
