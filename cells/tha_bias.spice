@@ -48,12 +48,14 @@ XCREF iref gnd cap_cmim w=36u l=36u
 * (0.31 V port at slow_cold). gout 1.35 mS, drain 1.4 pF: no lv nmos reaches
 * 0.1 mS here (Va <= 8 V even at L = 10 um)
 XMMAIN i_main iref gnd gnd sg13_lv_nmos w=2730u l=2u ng=210
-* i_comp 1.1 mA at 0.95 V: 37 fingers
-XMCOMP i_comp iref gnd gnd sg13_lv_nmos w=481u l=2u ng=37
-* i_swp, i_swn 1.5 mA at 0.83 V: 52 fingers; the wide, low-density device
-* and its ~0.35 pF drain soak up the steering kick
-XMSWP i_swp iref gnd gnd sg13_lv_nmos w=676u l=2u ng=52
-XMSWN i_swn iref gnd gnd sg13_lv_nmos w=676u l=2u ng=52
+* i_comp 1.04 mA at 0.99 V: 35 fingers, at the full-scale null of the
+* input buffer's large-signal sweep with its comp degeneration
+XMCOMP i_comp iref gnd gnd sg13_lv_nmos w=455u l=2u ng=35
+* i_swp, i_swn 1.95 mA at 0.94 V: 66 fingers, QF's 1.53 mA and the 0.42 mA
+* of the follower's bypass; the wide, low-density device and its ~0.45 pF
+* drain soak up the steering kick
+XMSWP i_swp iref gnd gnd sg13_lv_nmos w=858u l=2u ng=66
+XMSWN i_swn iref gnd gnd sg13_lv_nmos w=858u l=2u ng=66
 * i_ob 3.0 mA at 0.90 V (0.35..1.46 V over corners, inside the window): 103 fingers
 XMOB i_ob iref gnd gnd sg13_lv_nmos w=1339u l=2u ng=103
 
@@ -113,22 +115,22 @@ XRNLF vcc vcnl gnd rppd w=0.5u l=112.95u
 XMNL vcnl vcnl nl_s gnd sg13_lv_nmos w=2u l=0.5u ng=1
 XRNLB nl_s gnd gnd rppd w=0.5u l=19.42u
 
-* ---- vcas = VCC - 0.32 V: 315 uA (11 fingers) in 1.01 k ----
-* about 1 k so that 25 uA of base current moves vcas by 25 mV; VCC - 0.32 V
+* ---- vcas = VCC - 0.30 V: 315 uA (11 fingers) in 0.93 k ----
+* about 1 k so that 25 uA of base current moves vcas by 25 mV; VCC - 0.30 V
 * splits the Vcb window between the input pairs (input peak) and their
-* cascodes (RL node in hold): about -0.19 V each at typ (vce bench)
-XRVC vcc vcas gnd rppd w=2u l=7.56u
+* cascodes (RL node in hold): -0.18 V each at fast_cold (vce bench)
+XRVC vcc vcas gnd rppd w=2u l=6.89u
 * 6.99 k puts the mirror drain at ~0.8 V typ, 0.5 V at 2.97 V, 1.2 V at 3.63 V
 XRVCS vcas vc_d gnd rppd w=0.5u l=13.48u
 XMVC vc_d iref gnd gnd sg13_lv_nmos w=143u l=2u ng=11
 * 3 pF to vcc: holds vcas against base-current steps
 XCVC vcas vcc cap_cmim w=45u l=45u
 
-* ---- vcas_h = VCC - 0.88 V: 372 uA (13 fingers) in 2.39 k ----
+* ---- vcas_h = VCC - 0.74 V: 372 uA (13 fingers) in 2.0 k ----
 * ~370 uA (not 300) so that 10 uA of base current moves vcas_h by 21 mV
-XRVH vcc vcas_h gnd rppd w=1u l=9.03u
-* 4.35 k puts the mirror drain at ~0.8 V typ
-XRVHS vcas_h vh_d gnd rppd w=0.5u l=8.29u
+XRVH vcc vcas_h gnd rppd w=1u l=7.42u
+* 4.73 k puts the mirror drain at ~0.8 V typ
+XRVHS vcas_h vh_d gnd rppd w=0.5u l=8.83u
 XMVH vh_d iref gnd gnd sg13_lv_nmos w=169u l=2u ng=13
 XCVH vcas_h vcc cap_cmim w=45u l=45u
 

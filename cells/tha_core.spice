@@ -1,6 +1,3 @@
-* tha_core: the drawn core of beiholdstage: the input buffer and the two
-* switched emitter followers with their hold capacitors and CFF.
-* Its subcircuits are in tha_inbuf.spice and tha_sef.spice beside this file.
 .include tha_inbuf.spice
 .include tha_sef.spice
 .subckt tha_core vcc gnd inp inn ck_t ck_h vcas vcas_h i_main i_comp i_swp i_swn hp hn

@@ -56,13 +56,13 @@ K_Q = 8.617333e-5  # Boltzmann over charge, V/K
 # the cell's design values (cells/tha_inbuf.spice)
 IM = 3.0e-3        # A, main pair, per side
 RM = 115.0         # ohm, main degeneration (rppd 4u x 1.51u)
-RE_M = 7.13 * 4 / 3    # ohm, npn13G2 Nx=3 emitter resistance (kit: re = 7.13 (4/Nx))
-RC = 433.0         # ohm, comp degeneration (rppd 2u x 3.08u)
-RE_C = 7.13 * 4        # ohm, Nx=1
+RE_M = 7.13 * 4 / 4    # ohm, four one-emitter npn13G2 in parallel (kit: re = 7.13 (4/Nx))
+RC = 438.0         # ohm, comp degeneration (rppd 2u x 3.10u)
+RE_C = 7.13 * 4 / 2    # ohm, two one-emitter npn13G2 in parallel
 RL = 83.0          # ohm, load
 AMP_FS = 0.4       # V peak differential at the pins: 0.8 Vppd
 FIN = 61e9 / 128
-SWEEP_IC = np.round(np.arange(0.90, 1.301, 0.02), 3) * 1e-3  # A, whole comp tail
+SWEEP_IC = np.round(np.arange(0.950, 1.1501, 0.005), 3) * 1e-3  # A, whole comp tail
 Y_TAIL_2FIN = 8.8e-3  # S, |Y| of the main sink at 2 fin, from tha_bias (.ac)
 
 
@@ -104,7 +104,7 @@ def sweep_deck():
         ".include header.spice",
         f".include {ROOT}/cells/tha_inbuf.spice",
         "V1 vcc 0 {vdd}",
-        "Vcas vcas 0 {vdd-0.32}",
+        "Vcas vcas 0 {vdd-0.30}",
         "Ep inp cm d 0 0.5",
         "En inn cm d 0 -0.5",
         "Vcm cm 0 {vdd-1.25}",
