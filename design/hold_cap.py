@@ -4,7 +4,7 @@
 
     python3 design/hold_cap.py [--corner typ]
 
-kT/C alone undercounts: QF's base sees RL + RB (400 ohm) and the input
+kT/C alone undercounts: QF's base sees RL + RB (280 ohm) and the input
 buffer's noise, and the follower's bandwidth, which Ch sets, is what the hold
 edge samples. So for each Ch the script runs ngspice's .noise of tha_core
 (cells/tha_core.spice, with Ch's four cap_cmim units scaled; the ideal bias
