@@ -43,8 +43,9 @@ XQ3n6 rlp vcas c1n gnd npn13G2 Nx=1
 XQ3n7 rlp vcas c1n gnd npn13G2 Nx=1
 XQ3n8 rlp vcas c1n gnd npn13G2 Nx=1
 * bleed
-* 1.4 mA of the pairs' current comes from vcc, not through RL, which lifts
-* the RL node's lowest level by 0.12 V; it loads a 13 ohm node, under 2 %
+* 1.4 mA of the pairs' current comes from vcc, not through RL: with the
+* followers' bypass current the RL node sits 0.08 V higher, in hold too;
+* it loads a 13 ohm node, under 2 % of the signal
 XRbleedp vcc c1p gnd rppd w=4u l=11.78u ; 783 ohm
 XRbleedn vcc c1n gnd rppd w=4u l=11.78u
 * loads
