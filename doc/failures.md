@@ -104,7 +104,7 @@ run that made each figure is named.
   input's peak, -0.375 V at typ; vcas only shares it out.
 - Fix: vcas at VCC - 0.32 V: -0.199 V at typ (vce bench). The sum stays
   -0.375 V, so the cold corners miss (-0.296 V at fast_cold in the sign-off
-  run of 4383216): the sum itself has to grow, inside tha_core (F16).
+  run of 4383216): the sum itself has to grow, inside tha_core (F17).
 
 ## F11. Output pair's Vcb at typ with the clocked ADC load
 
@@ -179,3 +179,138 @@ Not design failures, but each stopped a row from giving a figure (first
   redirect, so every device's Vcb figure was missing and tools/vce.py
   failed; the comparison is written `lt`, and the script now fails on
   ngspice's "no such" messages too.
+
+## F16. Clock lines reach their level late, and the steering tail lags
+
+- Seen: Q_t's largest Vce, 1.653 V at fast_cold (signoff sim vce on
+  c7322a5), came 40 ps after each clock edge, not in the middle of a phase.
+- Cause: the 150 fF speed-up capacitor across RT, against about 70 fF of
+  ck-line load, stepped the line only 68 % of the way; the rest crept in over
+  115 ps. The steering tail followed the line, 0.1 V below its level just
+  when the held value sat on Q_t's collector, and recharging the tail drew
+  extra current through Q_h, which dipped QF's base by a further 40 mV and the
+  RL node by 20 mV at each hold edge.
+- Fix: 600 fF across RT and RH. Q_t 1.597 V at fast_cold and the switch
+  sinks' floor 0.287 to 0.330 V at slow_cold (scratch run of the vce bench,
+  only the capacitors changed). The clock followers' peak rose to 2.33 mA an
+  emitter; a 0.3 V swing (RLP 218 ohm) brings it to 2.25 mA (signoff sim vce
+  --corner fast_cold on 36db06e; ck_swing_v 0.299 V at typ, hd3 bench).
+
+## F17. Input pairs and cascodes: the Vcb sum (phase-two review, P1)
+
+- Seen: input pair -0.274 V and cascode -0.230 V at fast_cold, a sum of
+  -0.504 V against -0.36 V for both rules with 20 mV margin (signoff sim vce
+  on c7322a5).
+- Cause: the sum is the RL node's lowest level less a cascode Vbe less the
+  input peak; vcas only shares it (F10).
+- Attempts (scratch runs of the vce bench at fast_cold, input pair and
+  cascode):
+  1. A 975 ohm rppd from vcc into each cascode's emitter, so 1.2 mA of the
+     pairs' current no longer flows in RL, with the hold node brought back
+     down (F19) and RB 217 ohm: -0.250 and -0.164 V.
+  2. As 1, with eight one-emitter cascodes a side (0.29 mA an emitter, a
+     lower Vbe): -0.216 and -0.168 V.
+  3. Bleed 783 ohm (1.4 mA), RB 197 ohm, four Q_hc a side, clock swing
+     0.27 V: -0.212 and -0.145 V.
+  4. As 3 with vcas at VCC - 0.30 V, the levels of F18 and a 0.3 V clock
+     swing: -0.183 and -0.178 V at fast_cold, -0.135 and -0.130 V at
+     slow_cold, every other corner better (signoff sim vce on 36db06e). Met.
+- The bleed costs no power: the tail sinks fix the pairs' current, and
+  1.4 mA of it now comes from vcc past RL. The cascodes' 13 ohm against
+  783 ohm loses under 2 % of the signal.
+
+## F18. Q_t, Q_h and Q_hc share one window (phase-two review, P2)
+
+- Seen: Q_t Vce 1.653 V, Q_h Vcb -0.193 V, Q_hc Vce 1.600 V and Vcb -0.210 V
+  at fast_cold (signoff sim vce on c7322a5).
+- Cause: Q_t's Vce less Q_h's and Q_hc's Vcb is QF's base swing from its
+  highest track level to its lowest hold level (signal, D and the hold-edge
+  dip, 0.94 V at fast_cold) plus Vbe(Q_t) + Vbe(Q_hc) - Vbe(QF) plus the
+  tail's lag: 2.06 V at fast_cold, against 1.84 V for all three inside their
+  rules with 20 mV margin. No clock high or vcas_h moves it.
+- Fix: F16 takes the lag and most of the dip; the hold drop D falls from
+  0.60 to 0.43 V (RB 317 to 197 ohm); Q_hc becomes four one-emitter devices;
+  then the clock high moves about 0.12 V up (RT 328 ohm) and vcas_h to
+  VCC - 0.74 V. At fast_cold Q_t 1.451 V, Q_h -0.142 V, Q_hc 1.452 V and
+  -0.151 V (signoff sim vce on 36db06e). QF in hold at 85 C: its largest
+  forward Vbe is 0.49 V against 0.86 V in track, about 10 nA into Ch
+  (scratch run at slow_hot, full scale).
+
+## F19. The bleed lifts the hold nodes
+
+- Seen: the bleed of F17 raises the RL node, and with it hp and hn, by RL
+  times its current, 0.12 V, where the output buffer's windows rest on their
+  level.
+- Cause: the hold node follows the RL node through RB and one Vbe.
+- Fix: an rppd across Q_h, from Q_hc's emitter to the steering tail, takes a
+  steady current through RL and RB in both phases (the switch sinks grow to
+  66 fingers). It also keeps Q_hc on in track, so its emitter has a level.
+  Attempts (hp at the end of a track phase with a DC input, scratch runs
+  against the same runs of c7322a5): 2.1 k with attempt 1 of F17, 11 to
+  20 mV low over the five corners; 1.94 k (0.42 mA), -2.9 to +5.6 mV.
+
+## F20. Comp ratio after the even counts
+
+- Seen: core_hd3 -75.3 dBc at typ (signoff sim core_hd3 on c7322a5), against
+  -84.0 dBc with three-emitter devices.
+- Cause: four one-emitter main devices moved the full-scale null of the
+  large-signal sweep from 1.08 to 1.05 mA of comp tail, while the mirror gave
+  1.10 mA; one mirror finger is 3 % of the tail, wider than the null.
+- Fix: 35 fingers (1.044 mA at typ) and the comp degeneration from 433 to
+  438 ohm, which puts the sweep's null at 1.04 mA (design/inbuf_perturbation.csv,
+  -92 dBc static at the mirror's current): core_hd3 -82.5 dBc at typ and
+  -71.9 dBc at fast_hot, the worst corner (signoff sim core_hd3 on 36db06e).
+
+## F21. Port pins past the end of their lane
+
+- Seen: two Pin.f_M3 errors at the i_swp and i_swn labels in the first DRC
+  of the drawn core (signoff run signoff/tha_core.toml --only drc,lvs,pex,
+  before a8fbd1e).
+- Cause: each lane ended at the label's centre, and the 0.2 um pin square
+  reached 0.1 um past the Metal3.
+- Fix: the switch tail lanes run 0.5 um past their labels; no DRC error after
+  (a8fbd1e).
+
+## F22. Clock lines coupled to each other and to vcas_h
+
+- Seen: ck_t to ck_h 14 fF and ck_t to vcas_h 14 fF, 34 to 35 fF on each
+  clock line in all, against the 15 fF the wire-load estimate gave them
+  (signoff extract signoff/tha_core.toml tha_core on the first drawing).
+- Cause: ck_h, ck_t and vcas_h ran side by side for 134 um under the hold
+  array at 0.4 um spacing.
+- Fix: 1.1 um spacing with a grounded line between each pair and vcas_h
+  beyond a gnd line: ck_h 19.3 fF, ck_t 17.8 fF, ck_t to ck_h 0.13 fF, each
+  clock line to hp or hn under 0.015 fF (same command on 6d005d1).
+
+## F23. Load nodes and pair collectors loaded unequally
+
+- Seen: rlp 31.4 fF against rln 27.1 fF, c1p 41.0 fF against c1n 46.0 fF
+  (the extraction of F22).
+- Cause: both cascode channels had their lanes in the same order, so rlp ran
+  beside c1n in both and rln beside c1p in neither.
+- Fix: the channel above the cascodes takes the lanes in the other order:
+  rlp 28.5 fF, rln 29.1 fF, c1p 42.8 fF, c1n 44.4 fF (6d005d1).
+
+## F24. Collector stubs over Metal1's current rating
+
+- Seen: on review of the first drawing, each collector left on a 0.625 um
+  Metal1 stub carrying 0.75 to 0.89 mA through two vias, against the kit's
+  1 mA/um for Metal1 and 0.4 mA a via (the kit's technology LEF).
+- Cause: the stub was drawn at the width of the kit cell's collector bar.
+- Fix: three Via1 on the bar and the stub on Metal2; the lanes of the pair,
+  cascode and switch currents 1.5 um tall for three vias a level, the main
+  tail lane 4 um (6 mA), the load feed 3 um with 4 um of Metal4 (7 mA).
+  DRC and LVS clean after (a8fbd1e).
+
+## F25. The extracted core's HD3 three dB above the schematic's
+
+- Seen: core_hd3 at typ -72.2 dBc on the extracted core against -75.3 dBc on
+  the schematic (signoff sim signoff/tha_core.toml core_hd3 --corner typ,
+  with and without --schematic, on 6d005d1, the core of c7322a5).
+- Cause: wiring capacitance on the pairs' emitters and collectors moves the
+  comp pair's cancellation; no single net carries it (with the comp emitters'
+  13 to 14 fF a side taken out of the extracted netlist -73.5 dBc, with the
+  pair collectors' taken out -71.5 dBc, scratch runs at typ).
+- Fix: none in the drawing; the row holds at every corner, and the comp
+  ratio is set on the core as drawn (F20 and the extracted run of the
+  sign-off).
