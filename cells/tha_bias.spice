@@ -66,21 +66,20 @@ XMOB i_ob iref gnd gnd sg13_lv_nmos w=1339u l=2u ng=103
 XMCK ck_s iref gnd gnd sg13_lv_nmos w=754u l=2u ng=58
 XMCKC ck_c vcnl ck_s gnd sg13_lv_nmos w=80u l=0.5u ng=8
 XRCK i_ck ck_c gnd rppd w=4u l=3.06u
-* i_ofp, i_ofn 3.0 mA: the port is the output itself, VCC - 2 Vbe - 45 mV,
-* 1.55 V +/- 0.2 V at typ but 1.10 V at slow_cold and 1.97 V at fast_hot,
-* wider than one lv window (second review, case 2). So these cascodes' gate
-* line vcno follows the output level, and the bottom sink's drain with it:
-* 117 lv fingers under a 150 um cascode, each device's Vds near 0.6 to 0.9 V
-* at typ; vce bench: lv_vds_max_v, lv_vds_min_v at every corner
-XMOFP ofp_s iref gnd gnd sg13_lv_nmos w=1521u l=2u ng=117
-XMOFPC i_ofp vcno ofp_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
-XMOFN ofn_s iref gnd gnd sg13_lv_nmos w=1521u l=2u ng=117
-XMOFNC i_ofn vcno ofn_s gnd sg13_lv_nmos w=150u l=0.5u ng=15
-* ---- vcno: the output level less about 0.12 V ----
+* i_ofp, i_ofn 2.0 mA: the port is the output itself, 1.60 V +/- 0.2 V at
+* typ but 1.20 V at slow_cold and 2.03 V at fast_hot, wider than one lv
+* window (second review, case 2). So these cascodes' gate line vcno follows
+* the output level, and the bottom sink's drain with it: 78 lv fingers under
+* a 100 um cascode, each device's Vds 0.47 to 1.22 V over the corners
+XMOFP ofp_s iref gnd gnd sg13_lv_nmos w=1014u l=2u ng=78
+XMOFPC i_ofp vcno ofp_s gnd sg13_lv_nmos w=100u l=0.5u ng=10
+XMOFN ofn_s iref gnd gnd sg13_lv_nmos w=1014u l=2u ng=78
+XMOFNC i_ofn vcno ofn_s gnd sg13_lv_nmos w=100u l=0.5u ng=10
+* ---- vcno: the output level less about 0.15 V ----
 * Two diode-connected npn13G2 from vcc (Nx=1, 0.1 mA: Vbe 0.79 V, ft table
 * row 0.100) give VCC - 2 Vbe, as the outputs are; the rppd divider takes
-* 0.84 of it, which lands near outp - 0.12 V at typ, slow_cold and fast_hot,
-* so the cascode's source (the sink's drain) sits about 0.65 V below the
+* 0.84 of it, which lands near outp - 0.15 V at typ, slow_cold and fast_hot,
+* so the cascode's source (the sink's drain) sits about 0.75 V below the
 * output wherever the corner puts it
 * 2.9 k on top and 14.1 k below the diodes: 0.84 of VCC - 2 Vbe, about
 * 0.1 mA. The top resistor also bounds the diodes' current from the first

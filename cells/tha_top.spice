@@ -8,8 +8,8 @@
 .subckt tha_top vcc gnd inp inn clkp clkn iref outp outn
 Xcore vcc gnd inp inn ck_t ck_h vcas vcas_h i_main i_comp i_swp i_swn hp hn tha_core
 Xclk  vcc gnd clkp clkn ck_t ck_h i_ck i_ckt i_ckh tha_clkbuf
-Xob   vcc gnd hp hn outp outn i_ob i_ofp i_ofn tha_outbuf
-Xbias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob i_ofp i_ofn tha_bias
+Xob   vcc gnd hp hn outp outn i_ob tha_outbuf
+Xbias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob outp outn tha_bias
 * ---- wire loads: about 0.1 fF/um of Metal2/3 over substrate
 * clock lines to the two steering pairs, about 150 um each
 Cw_ckt ck_t gnd 15f

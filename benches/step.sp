@@ -1,0 +1,26 @@
+beiholdstage step: memory of the held output after a full-scale step
+.include ../cells/tha_top.spice
+.include adc_load.spice
+.include conditions.spice
+.include clock.spice
+.param vcm={vdd-1.25}
+
+* full-scale steps in track phases
+* the first waits 20 ns: the operating point has no sampler running, whose
+* charge moves the followers' heat, and that start settles like a step
+Vsp sp 0 pwl(0 {vcm-0.4} 20.05n {vcm-0.4} 20.15n {vcm+0.4} 61.05n {vcm+0.4} 61.15n {vcm-0.4})
+Vsn sn 0 pwl(0 {vcm+0.4} 20.05n {vcm+0.4} 20.15n {vcm-0.4} 61.05n {vcm-0.4} 61.15n {vcm+0.4})
+
+* settled value
+* tools/step.py takes the mean of the 36th to 41st held samples after each
+* step: the npn13G2 model's heat settles with rth cth = 5.2 ns at any emitter
+* count, and the core's slower tail moves the window by about 0.1 lsb
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+save v(outp) v(outn) v(clkp) v(clkn)
+tran 5p 102.1n 0 5p
+let vout = v(outp)-v(outn)
+let vclk = v(clkp)-v(clkn)
+wrdata step.dat vout vclk
+.endc
+.end
