@@ -66,7 +66,7 @@ XMOB i_ob iref gnd gnd sg13_lv_nmos w=1339u l=2u ng=103
 XMCK ck_s iref gnd gnd sg13_lv_nmos w=754u l=2u ng=58
 XMCKC ck_c vcnl ck_s gnd sg13_lv_nmos w=80u l=0.5u ng=8
 XRCK i_ck ck_c gnd rppd w=4u l=3.06u
-* i_ofp, i_ofn 2.0 mA: the port is the output itself, 1.60 V +/- 0.2 V at
+* i_ofp, i_ofn 2.2 mA: the port is the output itself, 1.60 V +/- 0.2 V at
 * typ but 1.20 V at slow_cold and 2.03 V at fast_hot, wider than one lv
 * window (second review, case 2). So these cascodes' gate line vcno follows
 * the output level, and the bottom sink's drain with it: 78 lv fingers under

@@ -37,11 +37,11 @@ XM4 x g3 vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 XCX x vcc cap_cmim w=26u l=26u         ; 1 pf: dominant pole, unity gain near 150 mhz
 
 * followers
-XRRAIL vcc rail gnd rppd w=8u l=4.815u ; 165 ohm: 0.66 v at 4 ma, follower vcb above -0.1 v at the top of the swing
-XQR vcc vcc rail gnd npn13G2 Nx=10     ; clamp: the sinks run 20 % high at 3.63 v
+XRRAIL vcc rail gnd rppd w=8u l=4.815u ; 165 ohm: 0.72 v at 4.5 ma, follower vcb above -0.1 v at the top of the swing
+XQR vcc vcc rail gnd npn13G2 Nx=10     ; clamp where rrail and the sinks run high
 XQR2 vcc vcc rail gnd npn13G2 Nx=10
 XCR rail vcc cap_cmim w=36.51u l=36.51u   ; 2 pf: the sampler's current peaks
-XQF1 rail c2 outp gnd npn13G2 Nx=10    ; 2 ma on ten emitters: little heat an emitter
+XQF1 rail c2 outp gnd npn13G2 Nx=10    ; 2.2 ma on ten emitters: little heat an emitter
 XQF2 rail c1 outn gnd npn13G2 Nx=10
 
 * outputs
