@@ -115,7 +115,7 @@ run that made each figure is named.
   -0.091 V at typ with the pair's Vce at most 1.41 V. The cost shows at
   fast_cold: the pair's Vce reaches 1.52 V there, over the 1.5 V design rule
   though under the 1.6 V row (vce bench, signoff sim at typ and fast_cold); the
-  pair's whole window is closed in F17.
+  pair's whole window is closed in F26.
 
 ## F12. Output followers' sinks outside the lv window at fast_hot
 
@@ -314,3 +314,79 @@ Not design failures, but each stopped a row from giving a figure (first
 - Fix: none in the drawing; the row holds at every corner, and the comp
   ratio is set on the core as drawn (F20 and the extracted run of the
   sign-off).
+
+## F26. Output pair outside its Vce and Vcb window at the cold corners
+
+- Seen: Vcb -0.124 V at slow_cold and Vce 1.527 V at fast_cold, against
+  -0.1 V and 1.5 V (signoff sim vce on c7322a5).
+- Cause: the pair's Vce less its Vcb is its Vbe (0.89 V cold) plus 0.70 V of
+  swings: 0.49 V of collector swing at a gain of 2.3, 0.21 V at hp, each with
+  about 0.05 V of common mode from the sampler gate's kick. Besides, the
+  collectors hung from VCC - Vbe while hp hangs from the core's load drop,
+  which is 58 mV larger at 3.63 V than at 2.97 V.
+- Attempts (signoff sim vce on the cells between c7322a5 and 3136b0b unless
+  named):
+  1. Nx=8 a side, gain 2.2, the follower rail 37 mV higher: the sums come to
+     1.541 V (slow_cold) and 1.544 V (fast_cold) against the 1.56 V that
+     both rules leave; -0.113 V at slow_cold and 1.487 V at fast_cold, so no
+     collector level fits both.
+  2. The collector level taken from the pair's emitters plus one Vbe (QL)
+     and a drop set by a resistor from vcc, 16 emitters: 1.480 V and
+     -0.053 V at fast_cold, -0.080 V at slow_hot, each at the 20 mV margin
+     and no more.
+  3. 24 emitters a side: 1.459 V and -0.041 V at fast_cold, -0.064 V at
+     slow_hot, but a track bandwidth of 1.94 GHz at slow_hot (F27).
+  4. One Nx=8 device a side, gain 2.0 at the outputs (RC 2.3 k), a 50 fF
+     emitter capacitor (3136b0b): Vce at most 1.477 V (fast_cold), Vcb at
+     least -0.075 V (slow_hot), every corner 23 mV or more inside both rules.
+     Met.
+- Cost: the held full-scale span is 0.75 V at typ (0.80 V at fast_cold),
+  against 0.86 V before; more gain takes the cold margin.
+
+## F27. Track bandwidth lost to the output pair's collector capacitance
+
+- Seen: track_bw 1.94 GHz at slow_hot with three Nx=8 devices a side (attempt
+  3 of F26), against 3 GHz.
+- Cause: collector-substrate capacitance grows as Nx^0.8 a device and Cbc as
+  Nx; three devices of eight put about 40 fF more on the 0.52 k collector
+  nodes, and the pair's stage fell from 8.6 to 2.7 GHz (scratch ac runs).
+- Fix: one Nx=8 device a side, the followers on ten emitters and the emitter
+  capacitor from 25 to 50 fF: 3.33 GHz at slow_hot and 4.28 GHz at typ, no
+  peaking (signoff sim track_bw on 3136b0b). 75 fF gave 3.81 GHz, but its
+  overshoot added 11 mV to the pair's Vce at fast_cold (scratch runs).
+
+## F28. Bootstrapped output followers do not fit under the supply
+
+- Seen: on paper. A follower's collector driven by a cascode from the output
+  needs the cascode's base at the collector plus Vbe less 0.18 V at the top
+  of the swing, for the follower's Vcb rule.
+- Cause: the pair's collectors sit one Vbe below the supply (its own Vcb
+  rule ties them to hp + 0.27 V), so that base would have to reach VCC at the
+  swing's top, and above it when cold. A cascode on the pair needs its load
+  node within 0.3 V of VCC, which leaves no drop for a 0.5 k load.
+- Fix: the followers' power is held by their current instead. A 780 ohm rppd
+  between the outputs raises a follower's current as its output rises and
+  its Vce falls; with the sampler's switched-capacitor load the sum is about
+  2 Vce over the sink current, where a follower's power is stationary.
+  Attempts (scratch runs of the step bench with the core's self-heating off,
+  first held sample after the up and the down step):
+  1. Followers Nx=4 at 3.4 mA, 680 ohm: typ +0.48 and -0.72 mV, fast_cold
+     +1.41 and -1.55 mV, slow_hot +0.76 and -1.00 mV.
+  2. Nx=6 at 2.2 mA, 760 ohm: typ -0.58 and +0.48 mV, fast_cold +0.09 and
+     -0.19 mV, slow_hot -0.02 and -0.08 mV. The cancellation of a 5.7 mV term
+     follows the rppd corner (10 %) and the sinks' current (7 % high at
+     fast_cold).
+  3. Nx=10 at 2.2 mA, 780 ohm (3136b0b): typ -0.32 and +0.20 mV, fast_cold
+     +0.27 and -0.33 mV, slow_hot +0.15 and -0.26 mV; 0.43, 0.42 and
+     0.37 LSB. Met for the output buffer alone.
+
+## F29. Step bench: the operating point settles like a step
+
+- Seen: held samples before the first step drifted 0.05 mV/ns at typ, and
+  the first step's error differed from the second's.
+- Cause: the operating point has no sampler running; once clocked, the
+  sampler's charge shifts the followers' currents with the held level, and
+  their temperature settles over 5 ns.
+- Fix: the first step waits 20 ns, and the settled value is the mean of the
+  36th to 41st held samples; that window moves the figure by 0.13 LSB at typ
+  (signoff sim step on 3136b0b).
