@@ -4,19 +4,21 @@ import sys
 import gdstk
 
 # sizes in um, as in cells/tha_inbuf.spice and cells/tha_sef.spice
-RT = (8.0, 1.28)    # termination rppd w, l, one a side
-CT = 36.0           # centre-tap cap_cmim, square
-RM = (4.0, 1.51)    # main pair degeneration rppd
-RC = (2.0, 3.08)    # comp pair degeneration rppd
-RL = (8.0, 2.29)    # load rppd
-RB = (2.0, 2.18)    # follower base rppd
-RS = (4.0, 2.0)     # damping rsil
-CH = 11.5           # hold capacitor unit, square
-CFF = 2.3           # feedthrough cap, square
+RT = (8.0, 1.28)       # termination rppd w, l, one a side
+CT = 36.0              # centre-tap cap_cmim, square
+RM = (4.0, 1.51)       # main pair degeneration rppd
+RC = (2.0, 3.10)       # comp pair degeneration rppd
+RL = (8.0, 2.29)       # load rppd
+RB = (2.0, 1.25)       # follower base rppd
+RBLEED = (4.0, 11.78)  # bleed rppd into each cascode emitter
+RBYPASS = (1.0, 7.2)   # bypass rppd across Q_h
+RS = (4.0, 2.0)        # damping rsil
+CH = 11.5              # hold capacitor unit, square
+CFF = 2.3              # feedthrough cap, square
 
 # single-emitter npn13G2 cells a side, and hold capacitor units a side
-N_MAIN, N_COMP, N_CAS = 4, 2, 4
-N_QF, N_STEER = 3, 2
+N_MAIN, N_COMP, N_CAS = 4, 2, 8
+N_QF, N_STEER, N_HC = 3, 2, 4
 N_CH = 4
 
 # matched resistors are drawn as parallel segments, interleaved A B B A;
@@ -366,14 +368,28 @@ loads = merge(segments("rl", -width / 2, y_loads, load_w, RL[1], load_names[:hal
               segments("rb", x_base, y_loads, base_w, RB[1], base_names),
               segments("rl", x_load, y_loads, load_w, RL[1], load_names[half:]))
 y = y_loads + max(RL[1], RB[1]) + 0.83
-y_hold = channel("rtop", y, [(3.0, "vcc"), (0.6, "bp"), (0.6, "bn")])
+y_hold = channel("rtop", y, [(3.0, "vcc"), (1.5, "bp"), (1.5, "bn")])
 for name, down, up in (("lp", "rlp", "vcc"), ("ln", "rln", "vcc"),
                        ("bp", "rlp", "bp"), ("bn", "rln", "bn")):
     w = load_w if name[0] == "l" else base_w
     for x, bottom, top_head in loads[name]:
         vias = clear(x + 0.02, x + w - 0.02, [(q, q + 1.225) for q in cascode_x])
         stub("m1", "ktop", down, x + 0.02, x + w - 0.02, bottom[1], vias)
-        stub("m1", "rtop", up, x + 0.2, x + w - 0.2, top_head[0])
+        stub("m1", "rtop", up, x + 0.02, x + w - 0.02, top_head[0])
+
+# bleed resistors beside the cascodes, A B on the left and B A on the right
+bleed_w = RBLEED[0] / SEGMENTS
+x_bleed = max(cascode_bounds) + 1.8
+y_bleed = (LANE[("pk", "rln")][1] + y_cascode_high + 3.88 - RBLEED[1]) / 2
+bleed_names = abba("gp", "gn", SEGMENTS)
+half = len(bleed_names) // 2
+bleeds = merge(segments("rbleed", -x_bleed - half * (bleed_w + 1.0) + 1.0, y_bleed, bleed_w, RBLEED[1],
+                        bleed_names[:half]),
+               segments("rbleed", x_bleed, y_bleed, bleed_w, RBLEED[1], bleed_names[half:]))
+for name, net in (("gp", "c1p"), ("gn", "c1n")):
+    for x, bottom, top_head in bleeds[name]:
+        stub("m1", "pk", net, x + 0.02, x + bleed_w - 0.02, bottom[1])
+        stub("m1", "rtop", "vcc", x + 0.02, x + bleed_w - 0.02, top_head[0])
 
 # centre column
 vertical(-1.25, 2.0, "c1p", ("pbot", "pk", "ktop"))
@@ -430,7 +446,10 @@ def follower(sign, hold, load_other, base, i_sw):
     """one switched emitter follower with its damping resistor and CFF;
     sign -1 draws the hp side left of the axis, +1 its mirror"""
     global x_edge
-    columns = N_STEER + N_QF
+    # outer to inner; the bypass resistor takes the upper row's free place
+    upper = [None] + ["Qhc"] * (N_HC // 2) + ["QF"] * N_QF
+    lower = ["Qh"] * N_STEER + ["Qhc"] * (N_HC // 2) + ["Qt"] * N_STEER
+    columns = len(lower)
     x_cff = x_units + 1.6 + CFF / 2
     x_damp = x_units + 1.6 + CFF + 1.4
     x_inner = x_damp + RS[0] + 4.35
@@ -438,11 +457,9 @@ def follower(sign, hold, load_other, base, i_sw):
     emitter, steer = "e" + hold, "ch" + hold
     types = {"QF": ("qf", ("vcc", base, emitter)), "Qhc": ("qhc", (base, "vcas_h", steer)),
              "Qt": ("qt", (emitter, "ck_t", i_sw)), "Qh": ("qh", (steer, "ck_h", i_sw))}
-    upper = ["Qhc"] * N_STEER + ["QF"] * N_QF
-    lower = ["Qh"] * N_STEER + [None] * (columns - 2 * N_STEER) + ["Qt"] * N_STEER
     middle, top_lanes = "mid" + hold, "top" + hold
     y_lower, y = row_at(LANE[("clk", "gnd_b")][1], False)
-    y = channel(middle, y, [(1.5, i_sw), (1.5, steer, emitter), (0.8, "vcas_h", base)])
+    y = channel(middle, y, [(1.5, i_sw), (1.5, steer, emitter), (1.5, "vcas_h", base)])
     y_upper, y = row_at(y, False)
     channel(top_lanes, y, [(1.5, steer, emitter), (1.5, base, "vcc")])
     npn_rows(xs, [(y_lower, False, lower), (y_upper, False, upper)], types,
@@ -452,14 +469,25 @@ def follower(sign, hold, load_other, base, i_sw):
     for x in bounds:
         stack("m1", "m3", x - 0.2, LANE[("clk", "gnd_b")][0], x + 0.2, y_lower - 3.0)
     # base, steering collector and emitter joined across the rows
-    vertical((xs[N_STEER - 1] + xs[N_STEER]) / 2, 1.0, base, (top_lanes, middle, "rtop"))
+    bypass = upper.index(None)
+    vertical((xs[N_HC // 2] + xs[N_HC // 2 + 1]) / 2, 1.5, base, (top_lanes, middle, "rtop"))
     vertical((xs[0] + xs[1]) / 2, 1.0, steer, (top_lanes, middle))
     vertical((xs[-1] + xs[-2]) / 2, 1.5, emitter, (top_lanes, middle))
     vertical(xs[0] + sign * 1.5, 0.6, "vcas_h", (middle, "clk"))
-    for j in range(N_STEER, columns - 1):
+    for j in range(columns - N_QF, columns - 1):
         x = (xs[j] + xs[j + 1]) / 2
         vertical(x, 1.5, "vcc", (top_lanes,), ends=(y_rail + 0.2,))
         stack("m4", "tm1", x - 0.9, y_rail + 0.2, x + 0.9, y_rail + 3.8)
+    # bypass: Q_h's collector above, the tail below, its vias between the
+    # stubs of the Q_h beneath
+    x = xs[bypass]
+    x0 = x - RBYPASS[0] / 2
+    bottom, top_head = rppd(x0, y_upper + 0.225 - RBYPASS[1] / 2, *RBYPASS)
+    place("bypass", "bypass", x, y_upper + 0.225)
+    stubs = [sorted((x - sign * 0.09, x - sign * 1.2)), sorted((x + sign * 0.3, x + sign * 1.2))]
+    vias = clear(x0 + 0.02, x0 + RBYPASS[0] - 0.02, stubs)
+    stub("m1", middle, i_sw, x0 + 0.02, x0 + RBYPASS[0] - 0.02, bottom[1], vias)
+    stub("m1", top_lanes, steer, x0 + 0.02, x0 + RBYPASS[0] - 0.02, top_head[0])
     # damping resistor: the follower's emitter above, the hold lane below
     y_lane = LANE[("hold", hold)][:2]
     x0 = sign * x_damp - (RS[0] if sign < 0 else 0)
@@ -503,8 +531,8 @@ for net in ("gnd_a", "gnd_c", "gnd_b"):
 # supply rail and the loads' feed
 box("tm1", -x_edge, y_rail, x_edge, y_rail + 4.0)
 port("tm1", "vcc", -x_edge + 1.0, y_rail + 2.0)
-vertical(0.0, 4.0, "vcc", ("rtop",), ends=(y_rail + 0.2,))
-stack("m4", "tm1", -2.0, y_rail + 0.2, 2.0, y_rail + 3.8)
+vertical(0.0, 6.0, "vcc", ("rtop",), ends=(y_rail + 0.2,))
+stack("m4", "tm1", -3.0, y_rail + 0.2, 3.0, y_rail + 3.8)
 
 # gnd spines from the termination's cap up to the hold array
 for sign in (-1, 1):
@@ -512,9 +540,11 @@ for sign in (-1, 1):
 port("m5", "gnd", 0.0, CT / 2)
 
 # tails and cascode bias to the edge
-for name, net, sign in (("tail", "i_main", -1), ("tail", "i_comp", 1), ("kmid", "vcas", -1)):
-    reach(name, net, sign * (x_spine + 2.0), 0)
-    port("m3", net, sign * (x_spine + 1.5), sum(LANE[(name, net)][:2]) / 2)
+x_vcas = x_bleed + half * (bleed_w + 1.0) + 1.5
+for name, net, x in (("tail", "i_main", -x_spine - 2.0), ("tail", "i_comp", x_spine + 2.0),
+                     ("kmid", "vcas", -x_vcas)):
+    reach(name, net, x, 0)
+    port("m3", net, x - 0.5 if x > 0 else x + 0.5, sum(LANE[(name, net)][:2]) / 2)
 
 for (name, net), (y0, y1, x0, x1) in LANE.items():
     if x0 is not None:
@@ -530,9 +560,18 @@ for group, kinds in CENTRES.items():
         centroids = {tuple(round(sum(p[i] for p in points) / len(points), 6) for i in (0, 1))
                      for points in kinds.values()}
         assert len(centroids) == 1, (group, kinds)
-# and the mirror about the axis maps hp's hold units onto hn's
-assert sorted((round(-x, 6), round(y, 6)) for x, y in CENTRES["ch"]["hp"]) == \
-    sorted((round(x, 6), round(y, 6)) for x, y in CENTRES["ch"]["hn"])
+
+
+def image(points, sign=1):
+    return sorted((round(sign * x, 6), round(y, 6)) for x, y in points)
+
+
+# and the mirror about the axis maps hp's hold units onto hn's, and each
+# follower's devices onto the other's
+assert image(CENTRES["ch"]["hp"], -1) == image(CENTRES["ch"]["hn"])
+for group in ("qf", "qhc", "qh", "qt", "bypass"):
+    points = CENTRES[group].popitem()[1]
+    assert image(points, -1) == image(points), group
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 library.write_gds(OUT)
