@@ -380,7 +380,7 @@ for name, down, up in (("lp", "rlp", "vcc"), ("ln", "rln", "vcc"),
 # bleed resistors beside the cascodes, A B on the left and B A on the right
 bleed_w = RBLEED[0] / SEGMENTS
 x_bleed = max(cascode_bounds) + 1.8
-y_bleed = (LANE[("pk", "rln")][1] + y_cascode_high + 3.88 - RBLEED[1]) / 2
+y_bleed = (LANE[("pk", "rln")][1] + LANE[("ktop", "c1n")][0] - RBLEED[1]) / 2
 bleed_names = abba("gp", "gn", SEGMENTS)
 half = len(bleed_names) // 2
 bleeds = merge(segments("rbleed", -x_bleed - half * (bleed_w + 1.0) + 1.0, y_bleed, bleed_w, RBLEED[1],
@@ -469,17 +469,18 @@ def follower(sign, hold, load_other, base, i_sw):
     for x in bounds:
         stack("m1", "m3", x - 0.2, LANE[("clk", "gnd_b")][0], x + 0.2, y_lower - 3.0)
     # base, steering collector and emitter joined across the rows
-    bypass = upper.index(None)
-    vertical((xs[N_HC // 2] + xs[N_HC // 2 + 1]) / 2, 1.5, base, (top_lanes, middle, "rtop"))
+    bypass, qf = upper.index(None), upper.index("QF")
+    vertical((xs[qf - 1] + xs[qf]) / 2, 1.5, base, (top_lanes, middle, "rtop"))
     vertical((xs[0] + xs[1]) / 2, 1.0, steer, (top_lanes, middle))
     vertical((xs[-1] + xs[-2]) / 2, 1.5, emitter, (top_lanes, middle))
     vertical(xs[0] + sign * 1.5, 0.6, "vcas_h", (middle, "clk"))
-    for j in range(columns - N_QF, columns - 1):
+    for j in range(qf, columns - 1):
         x = (xs[j] + xs[j + 1]) / 2
         vertical(x, 1.5, "vcc", (top_lanes,), ends=(y_rail + 0.2,))
         stack("m4", "tm1", x - 0.9, y_rail + 0.2, x + 0.9, y_rail + 3.8)
     # bypass: Q_h's collector above, the tail below, its vias between the
     # stubs of the Q_h beneath
+    assert lower[bypass] == "Qh"
     x = xs[bypass]
     x0 = x - RBYPASS[0] / 2
     bottom, top_head = rppd(x0, y_upper + 0.225 - RBYPASS[1] / 2, *RBYPASS)
@@ -528,7 +529,7 @@ for net in ("gnd_a", "gnd_c", "gnd_b"):
     for x in (-10.0, 10.0):
         stack("m3", "m5", x - 0.6, y0, x + 0.6, y1)
 
-# supply rail and the loads' feed
+# supply rail and the feed of the loads and bleeds
 box("tm1", -x_edge, y_rail, x_edge, y_rail + 4.0)
 port("tm1", "vcc", -x_edge + 1.0, y_rail + 2.0)
 vertical(0.0, 6.0, "vcc", ("rtop",), ends=(y_rail + 0.2,))
