@@ -390,3 +390,132 @@ Not design failures, but each stopped a row from giving a figure (first
 - Fix: the first step waits 20 ns, and the settled value is the mean of the
   36th to 41st held samples; that window moves the figure by 0.13 LSB at typ
   (signoff sim step on 3136b0b).
+
+## F30. Bypass vias too close to the Q_h beneath
+
+- Seen: six V2.b errors (Via2 space 0.22 um) in the right follower's switch
+  tail lane, in the first DRC of the drawing for the new core (signoff run
+  signoff/tha_core.toml --only drc,lvs,pex, before 626aa2e).
+- Cause: the bypass resistor's stub into the tail lane kept its vias clear
+  only of the collector stub of the Q_h under it; its Via2 column landed
+  0.1 um from that Q_h's emitter Via2, the same net in a separate array.
+- Fix: the vias keep to the 0.39 um between the two stubs; no DRC error after
+  (626aa2e).
+
+## F31. Follower base node loaded by a lane of its own
+
+- Seen: each QF base 33.7 fF and each Q_h collector 19.3 fF on the first
+  six-column followers, against about 20 and 9.4 fF on the drawing before
+  (signoff extract signoff/tha_core.toml tha_core).
+- Cause: the lower row's two Q_hc sat at the outer end, under the upper row's
+  Q_hc, so their collectors needed a base lane of its own across all six
+  columns.
+- Fix: the lower row's Q_hc moved to the middle, under the QF, and the bypass
+  resistor to the upper row's outer end: 29.3 and 17.4 fF (626aa2e).
+
+## F32. The extracted core's HD3 6.4 dB above the schematic's
+
+- Seen: core_hd3 at typ -76.2 dBc extracted against -82.5 dBc on the
+  schematic, -69.8 dBc at fast_hot (signoff sim and signoff run
+  signoff/tha_core.toml on 626aa2e); the row holds.
+- Cause: as in F25, with a deeper null the same shifts show larger; the rows
+  of eight cascodes doubled the pair collectors' lanes (c1p 67.8 fF against
+  42.8 fF). With all wiring capacitance taken out of the extracted netlist
+  -79.6 dBc, the rest being the resistors drawn as segments; with only the
+  collectors' -77.6 dBc, only the pairs' emitters' -72.3 dBc (scratch runs at
+  typ).
+- Fix: none; the row holds at every corner with the margin the sign-off run
+  prints.
+
+## F33. The input pair's heat sets the memory after a step
+
+- Seen: the first held sample after a full-scale step 9.95 LSB off its
+  settled value at typ, the fourth still 7.53 LSB (signoff sim step on
+  2b305d1), against the project's 0.5 LSB.
+- Cause: scratch runs of the step bench at typ with self-heating switched off
+  by device group (the npn13G2 subcircuit's selft=0), error at the RL nodes:
+  everything on -4.05 mV; the input buffer's off -0.05 mV; the main pair's off
+  +0.57 mV; the comp pair's off -4.88 mV. So the main pair gives -4.4 mV, the
+  crossed comp pair +0.8 mV. At 0.75 mA an emitter each main emitter's
+  temperature moves 5.2 K between the two full-scale levels. The tail is the
+  model's thermal pole, 11 ns in ngspice for one emitter at constant current
+  and Vce. Outside the input buffer the switched followers add +0.73 mV at
+  hp - hn and the output buffer -0.2 mV at the output.
+- Attempts (scratch runs at typ, error at the RL node and at the output):
+  1. Main pair 12 + 12, degeneration unchanged: -1.27 and -1.25 mV, 1.69 LSB.
+  2. 16 + 16, degeneration unchanged: -0.88 and -0.39 mV, 0.57 LSB, but the
+     span grew from 0.742 to 0.789 V (F34).
+  3. 16 + 16 with 121 ohm of degeneration (1530836): -0.72 and -0.13 mV,
+     0.27 LSB.
+
+## F34. Sixteen emitters raise the gain
+
+- Seen: a held span of 0.789 V against 0.742 V (attempt 2 of F33).
+- Cause: the emitters' own resistance (28.5 ohm each, 1.8 ohm for sixteen in
+  parallel against 7.1 ohm for four) is part of Wm; Wm fell 16 mV and the gain
+  rose 6 %, which the output pair's Vce and Vcb window cannot take.
+- Fix: Rm 121 ohm (from 115 ohm): span 0.744 V at typ; the sweep's null stays
+  at 1.040 mA, so the comp mirror's 35 fingers stand
+  (design/inbuf_perturbation.csv regenerated).
+
+## F35. The memory row misses at the cold corners
+
+- Seen: step_first on 1530836: 0.27 LSB at typ, 0.32 at fast_hot, 0.53 at
+  slow_hot, 1.03 at slow_cold and 1.42 at fast_cold.
+- Cause: three terms that move differently over the corners (scratch runs,
+  first held sample in mV: the input buffer's at the RL node, the followers'
+  as hp - hn less the RL node's, the output buffer's as the output less the
+  gain times hp - hn):
+
+  | corner | input buffer | followers | output buffer | output |
+  |---|---|---|---|---|
+  | typ | -0.72 | +0.76 | -0.21 | -0.13 |
+  | fast_cold | -0.51 | +0.89 | +0.31 | +1.11 |
+  | slow_cold | -0.74 | +0.73 | -0.66 | -0.68 |
+  | slow_hot | -0.65 | +0.73 | +0.22 | +0.38 |
+
+  The output buffer's own term spans 0.97 mV from slow_cold to fast_cold, the
+  two cold corners on opposite sides; a term of the input buffer moves every
+  corner the same way and can only centre the spread (14 + 14 would give
+  about 0.97 LSB at fast_cold and 1.5 LSB at slow_cold).
+- Open: the row closes only with the output buffer's term flat over the
+  corners, where its 780 ohm between the outputs balances the followers'
+  sinks (F28). The row stays on the pending list with these figures.
+
+## F36. Power-up: device limits over a supply ramp
+
+- Seen: over a 100 ns supply ramp with the clock and the driver hanging from
+  the supply, Q_t 1.95 V and a clock follower 3.57 mA an emitter at typ on the
+  first cut (c7322a5), 1.84 V with a 400 ns ramp, and the output followers
+  2.04 V with a 20 ns ramp (scratch runs of tools/powerup.py's ramp). On the
+  core of 36db06e with the output buffer of 3136b0b: the input pair 1.94 V at
+  typ and 2.00 V at fast_cold, Q_t 1.82 V and a clock follower 4.15 mA an
+  emitter at fast_cold (the same runs).
+- Causes. First, the reference line: about 160 pF of sink gates held by a
+  100 uA diode (1.2 mS, a 135 ns time constant). As the supply rises the
+  sinks' drains rise with it, and their gate charge lifts the line by 36 to
+  50 mV, at ramps of 100 and 400 ns alike; the sinks run in weak inversion
+  (gm/ID 12 /V), so that is 1.5 to 1.8 times every sink's current for the
+  line's time constant: the clock followers drop a volt more across RT, the
+  clock lines sit low and the steering tails with them. Second, the input
+  pair's bleed (F17): between 1.6 and 2.3 V of supply the driver's common
+  mode, VCC - 1.25 V, cannot turn the pair on; its sink drags the emitters to
+  ground while the bleed pulls the collectors to VCC.
+- Attempts (scratch runs with ideal stand-ins, to find what a mend must do;
+  100 ns ramp unless named):
+  1. The line held at its settled level by an ideal source: no device past a
+     limit at 20 and 100 ns at typ on the first cut; on 36db06e the input
+     pair still reaches 2.00 V at fast_cold (the bleed's term).
+  2. A line ten times stiffer (the reference diode at 1 mA, an ideal source):
+     clean at 100 ns at typ on the first cut, but Q_t 1.89 V at 20 ns and
+     1.85 V at fast_cold; thirty times stiffer, 1.74 V at 20 ns.
+  3. The sinks held off until the supply passes 2.4 V (an ideal switch on the
+     line): no npn13G2 past a limit at 20 and 100 ns at typ, but the off
+     sinks' drains float up, the vcas and vcas_h mirrors' to 3.47 V and the
+     switch and clock sinks' to 2.02 to 2.06 V at fast_cold, over BVDSS.
+- Open: a mend needs a reference line that holds its level through the ramp,
+  or sinks held off with their drains clamped, and a bleed whose current
+  follows the pair's own so that the pair's collectors cannot pass its
+  emitters by 1.6 V while it carries nothing. None is built; the rows pu_vce,
+  pu_ic and pu_settled stay on the pending list with the sign-off run's
+  figures.
