@@ -4,22 +4,49 @@ XRt1 inp ctap gnd rppd w=8u l=1.28u    ; 50.3 ohm
 XRt2 ctap inn gnd rppd w=8u l=1.28u
 XCt ctap gnd cap_cmim w=36u l=36u      ; 2 pF: common-mode noise sees 25 ohm
 * main pair
-XQ1p1 c1p inp e1p gnd npn13G2 Nx=1     ; 0.75 mA an emitter, 1.13 mA at the full-scale peak
+* sixteen emitters a side at 0.19 mA: an emitter's power swings with the
+* signal and its vbe follows its heat over about 11 ns; four a side left
+* 4 mV in the first held sample after a full-scale step
+XQ1p1 c1p inp e1p gnd npn13G2 Nx=1     ; 0.28 mA at the full-scale peak
 XQ1p2 c1p inp e1p gnd npn13G2 Nx=1
 XQ1p3 c1p inp e1p gnd npn13G2 Nx=1
 XQ1p4 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p5 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p6 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p7 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p8 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p9 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p10 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p11 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p12 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p13 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p14 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p15 c1p inp e1p gnd npn13G2 Nx=1
+XQ1p16 c1p inp e1p gnd npn13G2 Nx=1
 XQ1n1 c1n inn e1n gnd npn13G2 Nx=1
 XQ1n2 c1n inn e1n gnd npn13G2 Nx=1
 XQ1n3 c1n inn e1n gnd npn13G2 Nx=1
 XQ1n4 c1n inn e1n gnd npn13G2 Nx=1
-XRm1p e1p i_main gnd rppd w=4u l=1.51u ; 115 ohm: Wm = 3 mA x 122 ohm + VT = 0.39 V
-XRm1n e1n i_main gnd rppd w=4u l=1.51u
+XQ1n5 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n6 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n7 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n8 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n9 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n10 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n11 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n12 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n13 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n14 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n15 c1n inn e1n gnd npn13G2 Nx=1
+XQ1n16 c1n inn e1n gnd npn13G2 Nx=1
+XRm1p e1p i_main gnd rppd w=4u l=1.60u ; 121 ohm: Wm = 3 mA x 123 ohm + VT = 0.39 V
+XRm1n e1n i_main gnd rppd w=4u l=1.60u
 * crossed comp pair
 XQ2p1 c1n inp e2p gnd npn13G2 Nx=1     ; 0.52 mA a side, 80 % modulated at full scale
 XQ2p2 c1n inp e2p gnd npn13G2 Nx=1
 XQ2n1 c1p inn e2n gnd npn13G2 Nx=1
 XQ2n2 c1p inn e2n gnd npn13G2 Nx=1
-* 438 ohm puts the full-scale null of the large-signal sweep at the 1.04 mA
+* 436 ohm puts the full-scale null of the large-signal sweep at the 1.04 mA
 * that tha_bias's 35 fingers give (design/inbuf_perturbation.csv)
 XRc2p e2p i_comp gnd rppd w=2u l=3.10u
 XRc2n e2n i_comp gnd rppd w=2u l=3.10u

@@ -55,9 +55,9 @@ K_Q = 8.617333e-5  # Boltzmann over charge, V/K
 
 # the cell's design values (cells/tha_inbuf.spice)
 IM = 3.0e-3        # A, main pair, per side
-RM = 115.0         # ohm, main degeneration (rppd 4u x 1.51u)
-RE_M = 7.13 * 4 / 4    # ohm, four one-emitter npn13G2 in parallel (kit: re = 7.13 (4/Nx))
-RC = 438.0         # ohm, comp degeneration (rppd 2u x 3.10u)
+RM = 121.2         # ohm, main degeneration (rppd 4u x 1.60u)
+RE_M = 7.13 * 4 / 16   # ohm, sixteen one-emitter npn13G2 in parallel (kit: re = 7.13 (4/Nx))
+RC = 435.6         # ohm, comp degeneration (rppd 2u x 3.10u)
 RE_C = 7.13 * 4 / 2    # ohm, two one-emitter npn13G2 in parallel
 RL = 83.0          # ohm, load
 AMP_FS = 0.4       # V peak differential at the pins: 0.8 Vppd
