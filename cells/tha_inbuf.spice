@@ -5,8 +5,9 @@ XRt2 ctap inn gnd rppd w=8u l=1.28u
 XCt ctap gnd cap_cmim w=36u l=36u      ; 2 pF: common-mode noise sees 25 ohm
 * main pair
 * sixteen emitters a side at 0.19 mA: an emitter's power swings with the
-* signal and its vbe follows its heat over about 11 ns; four a side left
-* 4 mV in the first held sample after a full-scale step
+* signal and its Vbe follows its heat over about 11 ns, a memory that the
+* crossed comp pair's heat then mostly cancels; four a side left 4 mV in the
+* first held sample after a full-scale step
 XQ1p1 c1p inp e1p gnd npn13G2 Nx=1     ; 0.28 mA at the full-scale peak
 XQ1p2 c1p inp e1p gnd npn13G2 Nx=1
 XQ1p3 c1p inp e1p gnd npn13G2 Nx=1
