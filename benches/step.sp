@@ -13,8 +13,8 @@ Vsn sn 0 pwl(0 {vcm+0.4} 20.05n {vcm+0.4} 20.15n {vcm-0.4} 61.05n {vcm-0.4} 61.1
 
 * settled value
 * tools/step.py takes the mean of the 36th to 41st held samples after each
-* step: the npn13G2 model's heat settles with rth cth = 5.2 ns at any emitter
-* count, and the core's slower tail moves the window by about 0.1 lsb
+* step: an npn13G2 emitter's heat settles with about 11 ns in ngspice, so the
+* window still holds about 4 % of the first sample's error
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(outp) v(outn) v(clkp) v(clkn)
