@@ -1,32 +1,6 @@
 #!/usr/bin/env python3
-"""fT, beta and Vbe of one IHP SG13G2 npn13G2 emitter versus collector current.
-
-    python3 design/ft_table.py [--corner typ|slow_cold|slow_hot|fast_hot|fast_cold]
-                               [--out FILE.csv]
-
-Writes design/ft_table.csv (typ; other corners design/ft_table_<corner>.csv
-unless --out is given) and prints the collector current density of peak fT.
-
-Bench (one ngspice deck, generated here):
-  * npn13G2 Nx=1, base at DC 0 V through a 1 H choke, emitter pulled by an ideal
-    DC current source and held at AC ground by a 1 F capacitor; the collector is
-    driven by a VCVS to V(e) + 1.0 V from ground, so Vce = 1.0 V exactly and the
-    collector is an AC short (the h21 condition); Ic is read in that source.
-    Substrate tied to the emitter node (Vcs = 1 V).
-  * Ic is set through the emitter current: a first operating point at Ie = Ic
-    gives Ib, the second point uses Ie = Ic + Ib, so Ic lands on the target.
-  * A 1 A AC current drives the base; h21 = Ic_ac / Ib_ac, and
-    fT = |h21(10 GHz)| * 10 GHz, which holds while 10 GHz sits in the -20 dB/dec
-    region (beta * f_beta < 10 GHz * |h21|; true for every row here). |h21| at
-    5 GHz is also taken and the ratio printed as a check of that slope.
-  * Self-heating stays on (the kit default, selft=1), so high-current rows
-    include the device's own temperature rise, as a circuit would see it.
-
-Corner: process libraries and temperature from the project's corner table
-(signoff/beiholdstage.limits.toml); Vce stays 1.0 V at every corner.
-The .spiceinit and the corner header are generated from $PDK_ROOT, so the script
-runs from a fresh clone.
-"""
+# h21 at 10 GHz with the collector an ac short at vce 1.0 V; ic is set
+# through the emitter current, self-heating on as a circuit sees it
 import argparse
 import os
 import shutil
@@ -106,7 +80,7 @@ def run(rundir, text):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="fT, beta and Vbe of one npn13G2 emitter against collector current")
     ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
     ap.add_argument("--out", help="CSV path (default design/ft_table.csv at typ, "
                     "design/ft_table_<corner>.csv otherwise)")

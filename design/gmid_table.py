@@ -1,24 +1,6 @@
 #!/usr/bin/env python3
-"""gm/ID sizing table of the IHP SG13G2 low-voltage MOSFETs.
-
-    python3 design/gmid_table.py [--corner typ|slow_cold|slow_hot|fast_hot|fast_cold]
-                                 [--out FILE.csv]
-
-sg13_lv_nmos and sg13_lv_pmos, W = 10 um (ng=1), L = 0.5, 1.0, 2.0 um,
-|Vds| = 0.6 V, source and bulk at 0 V, |Vgs| swept 0.20..1.20 V in 20 mV steps.
-Writes design/gmid_table.csv (typ; other corners
-design/gmid_table_<corner>.csv unless --out is given).
-
-Small-signal values come from ngspice's device operating-point parameters of
-the PSP 103 instance inside the kit subcircuit (@n.xm1.nsg13_lv_nmos[gm],
-[gds], [vdss], [ids]), not from finite differences. As a check, gm is also
-taken by a finite difference of ids along the sweep and the largest
-disagreement above 1 uA/um is printed.
-
-Columns: type, l_um, vgs_v (|Vgs|), id_per_w_ua_per_um (|Id|/W),
-gm_id_per_v, vdsat_v (PSP vdss, |.|), gds_us_per_um (gds/W), gm_gds (intrinsic
-gain). The .spiceinit and corner header are generated from $PDK_ROOT.
-"""
+# small-signal values from the psp instance's operating point, with a finite
+# difference of ids as a check
 import argparse
 import os
 import shutil
@@ -79,7 +61,7 @@ def sweep(rundir, mtype, l_um):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="gm/ID sizing table of the sg13_lv transistors")
     ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
     ap.add_argument("--out", help="CSV path")
     args = ap.parse_args()

@@ -1,37 +1,7 @@
 #!/usr/bin/env python3
-"""The HD3 budget: each stage's HD3 as a signed, complex figure, summed
-against the architecture's split (finding R9 of the design review).
-
-    python3 design/hd3_budget.py [--corner typ]
-
-Stages and the nodes between them (the whole circuit, cells/tha_top.spice
-with its leaf cells, the specification's sources and ADC load):
-
-    input buffer   v(inp, inn)        -> v(rlp, rln)   (RL nodes; the input
-                                                        tail's bounce included)
-    SEF in track   v(rlp, rln)        -> v(hp, hn)
-    output stage   v(hp, hn)          -> v(outp, outn) (ADC gate off)
-    sampling, settling and kickback: the held samples of the clocked run
-                   against the track-mode output chain
-
-At each node the first and third harmonics are fitted (least squares over
-whole input periods after settling, DC and harmonics 1 to 7). For a stage
-from x to y the complex HD3 is the output's third harmonic against the
-fundamental cubed, normalised so that a memoryless y = a1 x + a3 x^3 gives
-the real (a3 / a1)(A^2 / 4) with its sign:
-
-    h(y) = Y3 |Y1|^2 / Y1^3,      h_stage = h(y) - h(x) (G3/G1 taken as 1)
-
-The stage figures add as complex numbers. The held samples of the clocked
-run (the same fit on 40 held samples, exact for a periodic steady state)
-give the hold-mode total; the sampling term is that total less the track-mode
-chain, so the stages sum to the held figure by construction, and what the
-split shows is each stage against its allocation. alpha1 is |Y1 / X1|; alpha3 follows as
-4 h a1 / A^2 with A the stage's input amplitude.
-
-Writes design/hd3_budget.csv (generated; first line says so) and prints the
-split with the architecture's allocation beside each stage.
-"""
+# a stage from x to y: h(y) = Y3 |Y1|^2 / Y1^3, h_stage = h(y) - h(x), so a
+# memoryless a1 x + a3 x^3 gives (a3 / a1)(A^2 / 4) with its sign; the held
+# samples give the total, and the sampling term is the rest
 import argparse
 import cmath
 import math
@@ -110,7 +80,7 @@ def db(z):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="each stage's HD3 as a signed, complex figure against its share")
     ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
     args = ap.parse_args()
     with tempfile.TemporaryDirectory() as rundir:

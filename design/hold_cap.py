@@ -1,26 +1,6 @@
 #!/usr/bin/env python3
-"""The hold capacitor Ch from the track-mode noise of the whole core path
-(finding R4 of the design review).
-
-    python3 design/hold_cap.py [--corner typ]
-
-kT/C alone undercounts: QF's base sees RL + RB (280 ohm) and the input
-buffer's noise, and the follower's bandwidth, which Ch sets, is what the hold
-edge samples. So for each Ch the script runs ngspice's .noise of tha_core
-(cells/tha_core.spice, with Ch's four cap_cmim units scaled; the ideal bias
-and static-track clock lines of benches/core_bias.spice; the 2 x 50 ohm
-sources at the input; 30 fF of
-output-buffer input on each hold node) on hp - hn, integrated from 1 MHz to
-100 GHz, where it no longer grows, adds 2 kT/Ch as the specification's
-estimate does, and compares with the held full-scale sine
-
-    SNR = 10 log10((A^2 / 2) / (vn^2 + 2 kT / Ch)),   A = 0.4 V x gain,
-
-against the 58 dB the ADC needs. It also gives the core's track-mode -3 dB
-bandwidth at each Ch (an .ac on the same circuit), which the larger Ch
-costs. Writes design/hold_cap.csv (generated; first line says so) and prints
-the Ch that the cells use, its SNR, and how far it falls short.
-"""
+# kT/C alone undercounts: QF's base sees RL + RB and the buffer, sampled over
+# the follower's bandwidth, so the whole path's .noise is integrated
 import argparse
 import os
 import re
@@ -89,7 +69,7 @@ def deck():
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="the hold capacitor from the core's track-mode noise")
     ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
     args = ap.parse_args()
     temp = CORNERS[args.corner][5]

@@ -1,43 +1,4 @@
 #!/usr/bin/env python3
-"""The input buffer's compensating pair: perturbation analysis, then a
-large-signal sweep at full scale (finding R8 of the design review).
-
-    python3 design/inbuf_perturbation.py [--corner typ]
-
-1. Perturbation (the low-distortion 50 GS/s track-hold paper, Section IV-B,
-   with beta -> infinity and no frequency dependence). Each pair is an
-   emitter-degenerated differential pair, per side current I, resistor R,
-   W = I R + VT. With x = di / I its half-side current swing,
-
-       vid = 2 R di + VT ln((1 + x)/(1 - x)) = 2 W x + (2 VT / 3) x^3 + ...
-
-   Taking the linear solution di1 = (I / 2W) vid and inserting the junction's
-   cubic perturbation back gives, per pair,
-
-       alpha1 = I / (2 W),     alpha3 = -VT I / (24 W^4)       (di per vid)
-
-   The comp pair is crossed onto the same loads, so the output current is
-   (alpha1m - alpha1c) vid + (alpha3m - alpha3c) vid^3: the cubic nulls when
-   Im / Wm^4 = Ic / Wc^4, at a gain cost of alpha1c / alpha1m = (Wc/Wm)^3.
-   HD3 = (1/4) (alpha3 / alpha1) A^2 at peak amplitude A.
-
-2. Tail bounce (finding R6). The common emitter node of a pair moves at 2 fin
-   by (VT/4) x_pk^2 (the sum of the two Vbe's), and the tail's admittance Y
-   at 2 fin turns it into a tail current Y (VT/4) x_pk^2. A degenerated
-   pair's differential current moves with its tail current only through
-   VT / W (di = vid I / 2W), so HD3_tail = (1/2) |Y| (VT/4) x_pk^2 / (2 I)
-   times VT / W.
-
-3. Large signal. ngspice's static transfer of cells/tha_inbuf.spice (ideal
-   sinks, vcas, pins driven directly) over vid = -0.45..0.45 V, evaluated on
-   a 128-point sine of 0.4 V and 0.2 V peak (0.8 and 0.4 Vppd), for i_comp
-   swept around the perturbation's null. At 0.77 modulation of the comp pair
-   the fifth and higher orders matter, so the comp current is set where the
-   full-scale HD3 of this sweep is lowest, not at the cubic null.
-
-Writes design/inbuf_perturbation.csv (generated; first line says so) and
-prints the chosen comp current.
-"""
 import argparse
 import os
 import sys
@@ -66,6 +27,9 @@ SWEEP_IC = np.round(np.arange(0.950, 1.1501, 0.005), 3) * 1e-3  # A, whole comp 
 Y_TAIL_2FIN = 8.8e-3  # S, |Y| of the main sink at 2 fin, from tha_bias (.ac)
 
 
+# per pair, W = I R + VT: alpha1 = I / (2 W), alpha3 = -VT I / (24 W^4); the
+# crossed comp pair nulls the cubic when Im / Wm^4 = Ic / Wc^4 (the
+# low-distortion 50 GS/s track-hold paper, Section IV-B)
 def perturbation(temp_c):
     vt = K_Q * (temp_c + 273.15)
     wm = IM * (RM + RE_M) + vt
@@ -98,6 +62,8 @@ def perturbation(temp_c):
     }
 
 
+# static transfer at 0.8 and 0.4 Vppd: the comp current is set where the
+# full-scale hd3 of this sweep is lowest, not at the cubic null (finding R8)
 def sweep_deck():
     lines = [
         "tha_inbuf static transfer",
@@ -136,7 +102,7 @@ def hd3_of_transfer(vid, vo, amp):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="the comp pair: perturbation analysis, then the large-signal sweep at full scale")
     ap.add_argument("--corner", default="typ", choices=sorted(CORNERS))
     args = ap.parse_args()
     temp = CORNERS[args.corner][5]

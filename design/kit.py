@@ -1,12 +1,3 @@
-"""The kit set-up shared by the design scripts: the project's corners, the
-ngspice start-up file with the kit's OSDI models, a corner header, and one
-batch run of a deck.
-
-Corners are read from the specification's locked table,
-signoff/beiholdstage.limits.toml, so they exist in one place.
-Everything else is generated from $PDK_ROOT, so the scripts run from a fresh
-clone.
-"""
 import os
 import subprocess
 import sys
