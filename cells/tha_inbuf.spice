@@ -51,6 +51,11 @@ XQ2n2 c1p inn e2n gnd npn13G2 Nx=1
 * that tha_bias's 35 fingers give (design/inbuf_perturbation.csv)
 XRc2p e2p i_comp gnd rppd w=2u l=3.10u
 XRc2n e2n i_comp gnd rppd w=2u l=3.10u
+* the drawn main emitters' lanes lag the main pair's cubic; 40 fF on the comp
+* emitters brings the comp pair's into phase (core_hd3 on the extracted core,
+* scanned from 15 to 60 fF)
+XCc2p e2p gnd cap_cmim w=5.1u l=5.1u   ; 40 fF
+XCc2n e2n gnd cap_cmim w=5.1u l=5.1u
 * cascodes
 * eight emitters a side at 0.26 mA: the low Vbe leaves room for both the
 * pairs' Vcb at the input peak and the cascodes' Vcb in hold

@@ -6,7 +6,7 @@ import gdstk
 # sizes in um, as in cells/tha_inbuf.spice and cells/tha_sef.spice
 RT = (8.0, 1.28)       # termination rppd w, l, one a side
 CT = 36.0              # centre-tap cap_cmim, square
-RM = (4.0, 1.51)       # main pair degeneration rppd
+RM = (4.0, 1.60)       # main pair degeneration rppd
 RC = (2.0, 3.10)       # comp pair degeneration rppd
 RL = (8.0, 2.29)       # load rppd
 RB = (2.0, 1.25)       # follower base rppd
@@ -15,9 +15,10 @@ RBYPASS = (1.0, 7.2)   # bypass rppd across Q_h
 RS = (4.0, 2.0)        # damping rsil
 CH = 11.5              # hold capacitor unit, square
 CFF = 2.3              # feedthrough cap, square
+CC = 5.1               # comp emitter cap, square
 
 # single-emitter npn13G2 cells a side, and hold capacitor units a side
-N_MAIN, N_COMP, N_CAS = 4, 2, 8
+N_MAIN, N_COMP, N_CAS = 16, 2, 8
 N_QF, N_STEER, N_HC = 3, 2, 4
 N_CH = 4
 
@@ -276,21 +277,27 @@ def row_at(y, flip):
     return origin, origin + high + 0.3
 
 
-# termination
+# device types by letter: net triples, collector base emitter
 PAIR_TYPES = {"A": ("main", ("c1p", "inp", "e1p")), "B": ("main", ("c1n", "inn", "e1n")),
               "a": ("comp", ("c1n", "inp", "e2p")), "b": ("comp", ("c1p", "inn", "e2n"))}
 CASCODE_TYPES = {"A": ("cascode", ("rln", "vcas", "c1p")), "B": ("cascode", ("rlp", "vcas", "c1n"))}
 main_rows = rowpair("A", "B", N_MAIN)
 comp_rows = rowpair("a", "b", N_COMP)
-pair_rows = [comp[:N_COMP // 2] + main + comp[N_COMP // 2:] for main, comp in zip(main_rows, comp_rows)]
+# the comp pair in the middle of the rows: its emitters, degenerated four
+# times as much as the main pair's, keep short lanes
+pair_rows = [main[:N_MAIN // 2] + comp + main[N_MAIN // 2:] for main, comp in zip(main_rows, comp_rows)]
 cascode_rows = rowpair("A", "B", N_CAS)
 pair_x = [(i - (len(pair_rows[0]) - 1) / 2) * PITCH for i in range(len(pair_rows[0]))]
 cascode_x = [(i - (N_CAS - 1) / 2) * PITCH for i in range(N_CAS)]
 pair_bounds = sorted(set(x + d for x in pair_x for d in (-PITCH / 2, PITCH / 2)))
 cascode_bounds = sorted(set(x + d for x in cascode_x for d in (-PITCH / 2, PITCH / 2)))
-x_input = max(pair_x) - 1.5
-x_spine = max(pair_bounds) + 0.8
+# the gnd spines run at the centre-tap cap's edges and meet the pair rows
+# at the cell bound there; the inputs come up inside the cap's width
+x_ring = min(x for x in pair_bounds if x >= CT / 2 - 1.0)
+x_spine = x_ring + 0.8
+x_input = x_ring - 4.4
 
+# termination
 cmim(-CT / 2, 0.0, CT, CT)
 y_tap = CT + 1.2
 y_termination = y_tap + 2.4
@@ -320,18 +327,22 @@ tails = merge(segments("rm", -width / 2, y + 0.43, main_w, RM[1], main_names[:ha
 y_heads = y + 0.43 + max(RM[1], RC[1]) + 0.43
 
 # pairs and cascodes, each in two rows, the lower row flipped
-y = channel("pbot", y_heads + 0.4, [(0.6, "e2n"), (0.6, "e2p"), (1.5, "e1n"), (1.5, "e1p"),
-                                     (1.5, "c1n"), (1.5, "c1p")])
+# grounded shields keep each side's emitter and collector lanes from the
+# other side's: across the pair, 35 fF of lane coupling cost 6 dB of core
+# hd3 at fast_hot
+y = channel("pbot", y_heads + 0.4, [(0.6, "e2n"), (0.6, "e2p"), (1.5, "e1n"), (0.5, "shield1"),
+                                     (1.5, "e1p"), (0.5, "shield2"), (1.5, "c1n"), (0.5, "shield3"),
+                                     (1.5, "c1p")])
 y_pair_low, y = row_at(y, True)
 y = channel("pmid", y, [(0.6, "inn"), (0.6, "inp")])
 y_pair_high, y = row_at(y, False)
-y = channel("pk", y, [(1.5, "e1p"), (1.5, "e1n"), (0.6, "e2p"), (0.6, "e2n"), (1.5, "c1p"),
-                      (1.5, "c1n"), (1.5, "rlp"), (1.5, "rln")])
+y = channel("pk", y, [(1.5, "e1p"), (0.5, "shield1"), (1.5, "e1n"), (0.6, "e2p"), (0.6, "e2n"),
+                      (1.5, "c1p"), (0.5, "shield2"), (1.5, "c1n"), (1.5, "rlp"), (1.5, "rln")])
 y_cascode_low, y = row_at(y, True)
 y = channel("kmid", y, [(0.6, "vcas")])
 y_cascode_high, y = row_at(y, False)
 # lane order swapped against the pk channel, so each side sees the same neighbours
-y = channel("ktop", y, [(1.5, "c1n"), (1.5, "c1p"), (1.5, "rln"), (1.5, "rlp")])
+y = channel("ktop", y, [(1.5, "c1n"), (0.5, "shield1"), (1.5, "c1p"), (1.5, "rln"), (1.5, "rlp")])
 npn_rows(pair_x, [(y_pair_low, True, pair_rows[1]), (y_pair_high, False, pair_rows[0])],
          PAIR_TYPES, [("pmid", "pbot"), ("pk", "pmid")])
 npn_rows(cascode_x, [(y_cascode_low, True, cascode_rows[1]), (y_cascode_high, False, cascode_rows[0])],
@@ -340,11 +351,10 @@ ring_strips(pair_bounds, y_pair_low - 3.1, y_pair_high - 3.1)
 ring_strips(cascode_bounds, y_pair_high + 3.55, y_cascode_low - 3.55)
 ring_strips(cascode_bounds, y_cascode_low + 3.1, y_cascode_high - 3.1)
 # pair rings to the gnd spines
-x_ring = max(pair_bounds)
 for y_row in (y_pair_high, y_pair_low):
     for sign in (-1, 1):
-        box("m1", sign * (x_ring - 0.2), y_row - 0.6, sign * (x_ring + 1.3), y_row + 0.6)
-        stack("m1", "m5", sign * (x_ring + 0.3), y_row - 0.6, sign * (x_ring + 1.3), y_row + 0.6)
+        stack("m1", "m5", sign * (x_ring - 0.2), y_row - 0.6, sign * (x_ring + 0.2), y_row + 0.6)
+        box("m5", sign * (x_ring - 0.2), y_row - 0.6, sign * (x_spine + 0.5), y_row + 0.6)
 
 # tail resistor heads, their vias clear of the pair's emitter stubs
 for name, net, tail in (("mp", "e1p", "i_main"), ("mn", "e1n", "i_main"),
@@ -386,18 +396,33 @@ half = len(bleed_names) // 2
 bleeds = merge(segments("rbleed", -x_bleed - half * (bleed_w + 1.0) + 1.0, y_bleed, bleed_w, RBLEED[1],
                         bleed_names[:half]),
                segments("rbleed", x_bleed, y_bleed, bleed_w, RBLEED[1], bleed_names[half:]))
+# their vias clear of the outer pair cells' collector stubs
 for name, net in (("gp", "c1p"), ("gn", "c1n")):
     for x, bottom, top_head in bleeds[name]:
-        stub("m1", "pk", net, x + 0.02, x + bleed_w - 0.02, bottom[1])
+        vias = clear(x + 0.02, x + bleed_w - 0.02, [(q + 0.05, q + 1.175) for q in pair_x])
+        stub("m1", "pk", net, x + 0.02, x + bleed_w - 0.02, bottom[1], vias)
         stub("m1", "rtop", "vcc", x + 0.02, x + bleed_w - 0.02, top_head[0])
 
 # centre column
-vertical(-1.25, 2.0, "c1p", ("pbot", "pk", "ktop"))
-vertical(1.25, 2.0, "c1n", ("pbot", "pk", "ktop"))
-vertical(-4.5, 2.0, "e1p", ("pbot", "pk"))
-vertical(4.5, 2.0, "e1n", ("pbot", "pk"))
-vertical(-7.0, 1.0, "e2p", ("pbot", "pk"))
-vertical(7.0, 1.0, "e2n", ("pbot", "pk"))
+# the two sides' verticals apart, the comp emitters' innermost
+vertical(-7.0, 2.0, "c1p", ("pbot", "pk", "ktop"))
+vertical(7.0, 2.0, "c1n", ("pbot", "pk", "ktop"))
+vertical(-4.0, 2.0, "e1p", ("pbot", "pk"))
+vertical(4.0, 2.0, "e1n", ("pbot", "pk"))
+vertical(-1.8, 1.0, "e2p", ("pbot", "pk"))
+vertical(1.8, 1.0, "e2n", ("pbot", "pk"))
+
+# comp emitter caps over the pair rows: the top plate drops to an island on
+# its emitter's vertical, the bottom plate runs out to its side's spine
+y_mid = (y_pair_low + y_pair_high) / 2
+for sign in (-1, 1):
+    x = sign * 6.2
+    cmim(x - CC / 2, y_mid - CC / 2, CC, CC)
+    box("m5", x + sign * (CC / 2 + 0.6), y_mid - 0.5, sign * (x_spine + 0.5), y_mid + 0.5)
+    x_island = sign * 1.8
+    stack("m4", "m5", x_island - 0.6, y_mid - 0.4, x_island + 0.6, y_mid + 0.4)
+    topvia(x_island, y_mid, 1)
+    box("tm1", x_island - sign * 0.82, y_mid - 0.82, x - sign * (CC / 2 - 0.5), y_mid + 0.82)
 x_rl = max(cascode_bounds) - 1.2
 vertical(-x_rl, 1.5, "rln", ("pk", "ktop"))
 vertical(x_rl, 1.5, "rlp", ("pk", "ktop"))
@@ -546,6 +571,15 @@ for name, net, x in (("tail", "i_main", -x_spine - 2.0), ("tail", "i_comp", x_sp
                      ("kmid", "vcas", -x_vcas)):
     reach(name, net, x, 0)
     port("m3", net, x - 0.5 if x > 0 else x + 0.5, sum(LANE[(name, net)][:2]) / 2)
+
+# shields span their channel's lanes and drop to the gnd spines
+for (name, net), lane in LANE.items():
+    if net.startswith("shield"):
+        spans = [x for (other, n), (_, _, x0, x1) in LANE.items()
+                 if other == name and not n.startswith("shield") and x0 is not None for x in (x0, x1)]
+        lane[2], lane[3] = min(spans + [-x_spine - 0.5]), max(spans + [x_spine + 0.5])
+        for sign in (-1, 1):
+            stack("m3", "m5", sign * x_spine - 0.5, lane[0], sign * x_spine + 0.5, lane[1])
 
 for (name, net), (y0, y1, x0, x1) in LANE.items():
     if x0 is not None:

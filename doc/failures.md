@@ -519,3 +519,31 @@ Not design failures, but each stopped a row from giving a figure (first
   emitters by 1.6 V while it carries nothing. None is built; the rows pu_vce,
   pu_ic and pu_settled stay on the pending list with the sign-off run's
   figures.
+
+## F37. The drawing for sixteen main emitters a side: core HD3 at fast_hot
+
+- Seen: with the pair rows widened to eighteen cells (sixteen main and the
+  comp pair at the ends), core_hd3 on the extracted core -66.3 dBc at typ and
+  -60.8 dBc at fast_hot (signoff run signoff/tha_core.toml, before 8b1f0e3),
+  against -64 dBc; the schematic gave -73.2 and -69.7 dBc.
+- Cause: the emitter and collector lanes now run 104 um along the rows, and
+  each side's lane lay beside the other side's: 35 fF between c1p and c1n and
+  24 fF between e1p and e1n in the extraction. Removing those two couplings
+  from the extracted netlist gave -65.0 dBc at fast_hot; halving every
+  collector capacitance only -61.9 dBc (scratch runs of the core_hd3 deck).
+- Attempts (extracted core_hd3 at fast_hot, signoff sim
+  signoff/tha_core.toml core_hd3):
+  1. The comp pair in the middle of the rows, its emitter lanes short:
+     -59.2 dBc.
+  2. Grounded shield lanes between the two sides' emitter and collector
+     lanes, and the two sides' verticals 14 um apart: -61.7 dBc, -64.2 dBc at
+     typ. A comp tail scan from 0.94 to 1.14 mA found nothing better than the
+     chosen 1.04 mA, so what was left is a cubic out of phase, not out of
+     size.
+  3. A capacitor from each comp emitter to ground, which puts the comp
+     pair's cubic in phase with the main pair's, whose emitters the lanes now
+     load (scratch scan with ideal capacitors: 15 fF -64.8, 40 fF -72.6,
+     60 fF -69.5 dBc at fast_hot). Drawn as 40 fF cap_cmim units
+     (XCc2p, XCc2n): -93.7 dBc at typ, -76.0 dBc at slow_cold and -71.3 dBc at
+     fast_hot extracted; the schematic now gives -67.8 dBc at typ and
+     -67.7 dBc at fast_hot.
