@@ -524,7 +524,8 @@ Not design failures, but each stopped a row from giving a figure (first
 
 - Seen: with the pair rows widened to eighteen cells (sixteen main and the
   comp pair at the ends), core_hd3 on the extracted core -66.3 dBc at typ and
-  -60.8 dBc at fast_hot (signoff run signoff/tha_core.toml, before 8b1f0e3),
+  -60.8 dBc at fast_hot (signoff run signoff/tha_core.toml on 1080402 with the
+  rows widened),
   against -64 dBc; the schematic gave -73.2 and -69.7 dBc.
 - Cause: the emitter and collector lanes now run 104 um along the rows, and
   each side's lane lay beside the other side's: 35 fF between c1p and c1n and
