@@ -30,16 +30,18 @@ Rcnb cnb clknb 50
 .options method=gear reltol=1e-4 rshunt=1e12
 * rshunt gives the adc's cs a level at the operating point (Design failures, F14)
 .control
-save v(outpa) v(outna) v(outpb) v(outnb) v(vcc) v(xa.hp) v(xa.hn) v(xa.xcore.xsp.e) v(xa.xcore.xsn.e) v(xa.i_swp) v(xa.i_swn)
+save v(outpa) v(outna) v(outpb) v(outnb) v(vcc) v(xa.hp) v(xa.hn) v(xa.i_swp) v(xa.i_swn)
 tran 5p 28.4n 0 5p
 let va = v(outpa)-v(outna)
 let vb = v(outpb)-v(outnb)
 wrdata ft.dat va vb
 * qf and q_t vce in static hold (finding R5)
-let vce_qfp = v(vcc)-v(xa.xcore.xsp.e)
-let vce_qfn = v(vcc)-v(xa.xcore.xsn.e)
-let vce_qtp = v(xa.xcore.xsp.e)-v(xa.i_swp)
-let vce_qtn = v(xa.xcore.xsn.e)-v(xa.i_swn)
+* in hold qf carries no current, so its emitter sits at the hold node; the
+* core's ports are the only nets that keep their names in the extraction
+let vce_qfp = v(vcc)-v(xa.hp)
+let vce_qfn = v(vcc)-v(xa.hn)
+let vce_qtp = v(xa.hp)-v(xa.i_swp)
+let vce_qtn = v(xa.hn)-v(xa.i_swn)
 meas tran m1 max vce_qfp from=10.5n to=28.4n
 meas tran m2 max vce_qfn from=10.5n to=28.4n
 meas tran m3 max vce_qtp from=10.5n to=28.4n

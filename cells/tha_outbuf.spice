@@ -4,7 +4,7 @@ XQ1 c1 hp e1 gnd npn13G2 Nx=8          ; 0.18 mA an emitter: Vbe 25 mV under thr
 XQ2 c2 hn e2 gnd npn13G2 Nx=8          ; one device a side, the least collector capacitance
 XRE1 e1 i_ob gnd rppd w=4u l=3.461u    ; 242 ohm, 230 ohm with RM1: W = 0.37 V at 1.5 mA
 XRE2 e2 i_ob gnd rppd w=4u l=3.461u
-XCE e1 e2 cap_cmim w=5.77u l=5.77u     ; 50 fF: zero against the collector pole, no peaking
+XCE e1 e2 cap_cmim w=6.5u l=6.5u       ; 63 fF: zero against the collector pole and the drawn core's lanes, no peaking
 * collector loads
 XQD vcc vcc d gnd npn13G2 Nx=1         ; d one Vbe below vcc
 XRBL d gnd gnd rppd w=0.5u l=11.8u     ; 0.4 mA through QD

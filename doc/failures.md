@@ -524,9 +524,8 @@ Not design failures, but each stopped a row from giving a figure (first
 
 - Seen: with the pair rows widened to eighteen cells (sixteen main and the
   comp pair at the ends), core_hd3 on the extracted core -66.3 dBc at typ and
-  -60.8 dBc at fast_hot (signoff run signoff/tha_core.toml on 1080402 with the
-  rows widened),
-  against -64 dBc; the schematic gave -73.2 and -69.7 dBc.
+  -60.8 dBc at fast_hot, against -64 dBc (signoff run signoff/tha_core.toml
+  on 1080402 with the rows widened); the schematic gave -73.2 and -69.7 dBc.
 - Cause: the emitter and collector lanes now run 104 um along the rows, and
   each side's lane lay beside the other side's: 35 fF between c1p and c1n and
   24 fF between e1p and e1n in the extraction. Removing those two couplings
@@ -548,3 +547,27 @@ Not design failures, but each stopped a row from giving a figure (first
      (XCc2p, XCc2n): -93.7 dBc at typ, -76.0 dBc at slow_cold and -71.3 dBc at
      fast_hot extracted; the schematic now gives -67.8 dBc at typ and
      -67.7 dBc at fast_hot.
+
+## F38. Feedthrough bench: internal node names of the schematic
+
+- Seen: every feedthrough run gave no value on the extracted core ("no such
+  vector as vce_qfp"; CI's sign-off run of 6ad30c6).
+- Cause: the deck read QF's emitter as xa.xcore.xsp.e, a name that only the
+  schematic has; the extraction flattens it to xsp_e.
+- Fix: the deck reads the hold nodes, the core's ports, which keep their
+  names; in hold QF carries no current, so its emitter sits at the hold node.
+  -61.2 dB at typ (signoff sim feedthrough on the extracted core).
+
+## F39. Track bandwidth lost to the drawn core's lanes
+
+- Seen: 2.947 GHz at slow_hot against 3 GHz (CI's sign-off run of 6ad30c6,
+  extracted core); the schematic gave 3.30 GHz.
+- Cause: scratch runs of the track_bw deck at slow_hot with parts of the
+  extracted capacitance taken out: all of it 3.357 GHz; the followers' bases
+  3.086 GHz; the main pair's emitters 3.039 GHz; the load nodes 3.014 GHz;
+  the hold nodes 3.020 GHz; the comp emitters' 40 fF (F37) 3.001 GHz. No one
+  node holds the loss.
+- Fix: the output pair's emitter capacitor XCE from 50 to 63 fF, which moves
+  its zero down against the added poles: 3.138 GHz at slow_hot with no
+  peaking at any corner, hd3 at slow_hot -56.0 dBc as before (signoff sim
+  track_bw and hd3 on the extracted core).
