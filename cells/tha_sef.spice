@@ -1,8 +1,8 @@
 .subckt tha_sef vcc gnd rl rlo ck_t ck_h vcas_h i_sw h
 * follower
 * D = 1.53 mA x (RL + RB) = 0.43 V: at 85 C QF's Vbe in hold stays 0.36 V
-* under its track value, about 10 nA into Ch; the first cut's 0.60 V left
-* Q_t, Q_h and Q_hc no common window at cold
+* under its track value, about 10 nA into Ch; 0.60 V left Q_t, Q_h and Q_hc
+* no common window at cold
 XRB rl b gnd rppd w=2u l=1.25u         ; 197 ohm
 XQF1 vcc b e gnd npn13G2 Nx=1          ; 0.51 mA an emitter, up to 1.35 mA at the track edge
 XQF2 vcc b e gnd npn13G2 Nx=1
@@ -27,6 +27,6 @@ XQhc4 b vcas_h ch gnd npn13G2 Nx=1
 * bypass
 * 0.42 mA from ch to the tail in both phases: it keeps Q_hc on, so ch has a
 * level in track, and its drop in RL and RB takes back the bleed's lift of
-* the hold node, which stays within 6 mV of the first cut's
+* the hold node, to within 6 mV
 XRbypass ch i_sw gnd rppd w=1u l=7.2u  ; 1.94 k
 .ends tha_sef
