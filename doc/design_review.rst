@@ -1,70 +1,315 @@
-Design review of the plan, second round: the cases that held
-=============================================================
+Design review table
+===================
 
-The second review read the plan and the specification without simulating.
-Each case below held for the plan as written. For each: what it says, the
-shortest simulation that shows it on the circuit as built, what was done, and
-the row that keeps it. Figures are from ``signoff run
-signoff/beiholdstage.toml`` on commit 4383216 in CI's clean clone
-(schematic), here "the run".
+Each finding of the design review (round one, R1 to R10; phase two, P1 to
+P5), each case of the second review (S1 to S3) and each finding of the third
+round (T1 to T5) has one line: the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. Severity is high
+where a limit or a device rule fails, medium where a margin or a figure is
+wrong, and low where only the records are. Figures come from CI's run of
+commit ae4c90b in a clean clone: run A is ``signoff run
+signoff/beiholdstage.toml`` (every row on the extracted core, the other
+blocks on their schematics, five corners, mismatch at typ) and run B is
+``signoff run signoff/tha_core.toml`` (the drawn core alone); a figure that
+names no run is from run A. The design failure notes (F1
+and so on) hold each mend's attempts.
 
-Case 1: the output pair's load drop and a 2 Vbe level shift do not fit
------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 30 32
 
-At gain 2.2 the output pair's load needs about 0.83 V of drop at 1.5 mA, and
-a diode or Vbe multiplier in series takes another Vbe, which leaves the pair
-saturated; a plain resistor works at typ but no longer tracks Vbe, and the
-pair's Vcb falls past -0.1 V at the hot corners.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and result
+   * - R1
+     - Q_h over BVCEO in every track phase
+     - high
+     - Q_h cascoded by Q_hc on vcas_h; D cut to 0.43 V (RB 197 ohm); clock
+       highs and vcas_h set from the windows (F9, F18)
+     - vce bench, every corner, printing every device outside a rule: largest Vce 1.462 V at fast_cold against the 1.5 V rule, no device outside a rule at any corner; with Q_hc left out (a fault) 2.111 V, caught
+   * - R2
+     - one bias port fed two emitter followers
+     - high
+     - one sink a follower in tha_bias
+     - hd3 bench prints ck_t - ck_h in each phase: +0.296 V in track and -0.297 V in hold at typ, 0.286 to 0.333 V over the corners
+   * - R3
+     - the output pair near avalanche cold and saturation hot
+     - high
+     - collector level taken from the pair's emitters plus one Vbe, a
+       common-mode loop, one Nx=8 device a side, gain 2.0 (F26)
+     - droop bench prints the pair's base currents; rows vce_rule and
+       ob_vcb_min: base currents 2.33 and 1.27 uA at typ, 5.43 and 3.17 uA at slow_hot; droop 1.35 mV at slow_hot; the pair's Vcb at least -0.042 V (slow_hot)
+   * - R4
+     - SNR counted kT/C alone
+     - medium
+     - none within 0.8 pF: the noise is RB's and the buffers', about 12 times
+       2kT/Ch, and 58 dB is not reached up to 3.2 pF (design/hold_cap.py)
+     - snr bench, every corner: 51.0 dB at typ, 49.7 dB (fast_hot) to 52.3 dB (slow_cold), the stretch row unmet and listed
+   * - R5
+     - hold nodes without a level in a static hold
+     - medium
+     - every deck starts in track; no bench holds longer than 18 ns
+     - feedthrough bench prints its Vce maximum and the common-mode sag:
+       Vce at most 1.365 V (fast_cold); sag 37 mV at typ and 95 mV at slow_hot over the 18 ns
+   * - R6
+     - windows without rppd, IS and driver tolerances; tail bounce
+     - high
+     - driver common mode VCC - 1.25 V; windows recomputed; bounce in the
+       perturbation script
+     - row lv_vds_min at every corner: 0.445 V at typ, 0.359 V at slow_hot, the least; crossed corners (below)
+   * - R7
+     - the switched follower rings
+     - medium
+     - rsil of 5.7 ohm in series with Ch; QF three emitters
+     - track_bw prints peaking, vce prints ic_peak: no peaking above the low-frequency gain at any corner; ic_peak 2.32 mA at fast_cold against 2.5 mA
+   * - R8
+     - comp pair sized for the cubic null alone
+     - high
+     - comp current set by the full-scale large-signal sweep, re-run for
+       the sixteen-emitter pair (F20, F34); comp emitters' 40 fF for the
+       drawn lanes (F37)
+     - core_hd3 at 0.8 and 0.4 Vppd: run B, full and half scale: -93.7 and -79.9 dBc at typ, -71.3 and -75.3 dBc at fast_hot, -76.0 and -83.7 dBc at slow_cold. The comp current puts the null at full scale, so half scale can come out worse, not 12 or 24 dB better. A cubic residue falls 12 dB per
+       halving of amplitude and a fifth-order one 24 dB, since HD3 relative
+       to the fundamental goes as the square and the fourth power of the
+       amplitude
+   * - R9
+     - the HD3 split as one column of magnitudes
+     - medium
+     - design/hd3_budget.py carries each stage's HD3 as a complex figure
+     - design/hd3_budget.csv; the model's agreement is not built (pending)
+   * - R10
+     - no arithmetic for CI's time
+     - medium
+     - reltol 1e-4 and 5 ps from a sweep in which hd3 moves under 0.5 dB
+     - the whole CI on 8 cores: 18 min 58 s for the whole CI of ae4c90b; run times below
+   * - P1
+     - no vcas closes the input pair's Vcb window
+     - high
+     - bleed rppd of 783 ohm from vcc into each pair collector, eight
+       cascodes a side, vcas VCC - 0.30 V (F17)
+     - row vcb_min at every corner: -0.183 V at fast_cold on the input pair, -0.136 to -0.141 V at the other corners
+   * - P2
+     - Q_t's Vce against Q_h's Vcb; Q_hc's window hidden
+     - high
+     - D to 0.43 V, Q_hc four a side, the bypass rppd keeping Q_hc on in
+       track, vcas_h VCC - 0.74 V (F18)
+     - rows vce_rule and vcb_min; the vce bench lists every device outside
+       a rule: Vce 1.462 V at fast_cold; nothing else outside a rule at any corner
+   * - P3
+     - the model's agreement fails on noise and a missing sampling term
+     - medium
+     - none yet: the model is not built
+     - pending rows model_hd3 and model
+   * - P4
+     - memory after a full-scale step; the followers' heat
+     - high
+     - main pair sixteen emitters a side with Rm 121 ohm (F33, F34);
+       resistor between the outputs for the followers (F28)
+     - step bench and row step_first: 0.17 LSB at typ and 0.42 LSB at fast_hot; 0.62 (slow_hot), 0.90 (slow_cold) and 1.50 LSB (fast_cold) miss the 0.5 LSB, pending (F35)
+   * - P5
+     - odd counts cannot be common-centroid
+     - medium
+     - main pair 16 + 16, comp pair 2 + 2, cascodes 8 + 8, Ch 4 + 4 as
+       A B A B over B A B A; the layout script asserts the centroids and the
+       mirror
+     - make layout; DRC, LVS and the core row on the drawing: no DRC error, LVS 103 devices and 14 ports matched, the asserts pass on every make layout (run B)
+   * - S1
+     - the output pair's load drop and a 2 Vbe shift do not fit
+     - high
+     - split load: rppd from vcc, a trimming pmos, a common-mode loop (F4,
+       F5, F26)
+     - row ob_vcb_min at every corner: -0.027 V at typ, -0.042 V at slow_hot, the least
+   * - S2
+     - a series rppd cannot keep the output sinks in the lv window
+     - high
+     - lv cascode whose gate follows the output (F12, F14)
+     - rows lv_vds_max and lv_vds_min: largest Vds 1.460 V (fast_hot), least 0.359 V (slow_hot)
+   * - S3
+     - a cubic fitted at full scale mispredicts SFDR at other amplitudes
+     - medium
+     - none yet: the model is not built; its pending entry asks for a
+       fifth-order term or an alpha3 table
+     - core_hd3 prints full and half scale: see R8
+   * - T1
+     - power-up takes devices past their limits
+     - high
+     - none built: a mend needs a reference line that holds through the
+       ramp and a bleed that follows the pair's current (F36)
+     - powerup bench and rows pu_vce, pu_ic, pu_settled: Vce 1.972 V (slow_cold), 4.30 mA an emitter (fast_cold), the line 3.22 mV off at the end (fast_hot), pending
+   * - T2
+     - memory between samples after a step
+     - high
+     - as P4; the cold corners stay open (F35)
+     - row step_first: see P4
+   * - T3
+     - the output buffer's common-mode loop had no stability shown
+     - medium
+     - dominant pole of 1 pF on the loop node
+     - loop bench (a Middlebrook break at one node) and row loop_pm: 79.1 deg at typ, 73.6 deg at fast_cold, the least
+   * - T4
+     - droop under mismatch near its limit (2.43 mV of 3 mV)
+     - medium
+     - the switched followers' balance sets the spread (QF, Q_t, Q_h, RB,
+       CFF); the bypass and D cut moved the spread down
+     - droop_mismatch, 30 samples: worst of 30 samples 1.25 mV against 2.43 mV before; the spread is set by the switched followers, about 0.03 to 0.05 mV per 10 % of one device, the output pair 0.02 mV
+   * - T5
+     - 0 V straps between ports and nets, which LVS refuses
+     - low
+     - nets named by their ports; no strap left in any cell
+     - LVS of the drawn core; the cells hold no 0 V source
 
-Done: the load is split. An rppd from vcc carries most of the DC current, an
-sg13_lv pmos trims the rest, a resistor from a node one diode below vcc closes
-the gain, and a small common-mode loop holds the collectors 45 mV below that
-node, so their level follows one Vbe and not the rppd sheet, the tail current
-or the pmos threshold (tha_outbuf; Design failures, F4 and F5).
+Crossed corners
+---------------
 
-Shown by: the vce bench's ``ob_vcb_min_v``, the project's row ``ob_vcb_min``
-(at least -0.1 V, every corner). The run: -0.094 V at typ, -0.063 to -0.096 V
-at fast_cold, fast_hot and slow_hot, and -0.120 V at slow_cold, where the
-clocked ADC load's kick adds to the signal swing and the cold Vbe leaves no
-room between the Vcb floor and the 1.5 V Vce rule. Met at typ and three other
-corners; slow_cold stays open, on the pending list for the corner issue.
+``make crossed`` ran the shortest benches (vce, track_bw, core_hd3, droop) on
+the schematic at the eight crossings of design/crossed_corners.toml, outside
+CI, on the circuits of ae4c90b. Nothing failed. The closest figures:
 
-Case 2: a series rppd cannot keep the output followers' sinks in the lv window
-------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-The output level spans about 1.5 V over the corners, wider than the 1.2 V
-window of an sg13_lv drain; a resistor only shifts it.
+   * - row
+     - limit
+     - closest
+     - crossing
+   * - vce_rule
+     - at most 1.5 V
+     - 1.474 V
+     - tt_slowhbt_fastres
+   * - vcb_min
+     - at least -0.2 V
+     - -0.196 V
+     - tt_fasthbt_slowres
+   * - ob_vcb_min
+     - at least -0.1 V
+     - -0.061 V
+     - tt_fasthbt_slowres
+   * - lv_vds_min
+     - at least 0.3 V
+     - 0.387 V
+     - ss_fastpass_cold
+   * - lv_vds_max
+     - at most 1.5 V
+     - 1.379 V
+     - ff_fastpass_cold
+   * - track_bw
+     - at least 3 GHz
+     - 3.72 GHz
+     - ff_slowpass_hot
+   * - core_hd3
+     - at most -64 dBc
+     - -66.9 dBc
+     - ff_slowpass_hot
+   * - droop
+     - at most 3 mV
+     - 1.53 mV
+     - ss_hot_high
 
-Done: the sinks i_ofp and i_ofn are an lv mirror under an lv cascode whose
-gate sits on a ground-referenced line (vcnl in tha_bias), as the case
-suggested.
+R10: the step, the tolerance and CI's time
+------------------------------------------
 
-Shown by: the vce bench's ``lv_vds_max_v`` and ``lv_vds_min_v``, the project's
-rows ``lv_vds_max`` and ``lv_vds_min`` (every corner). With the cascode's gate
-on a fixed line the cascode reached 1.69 V at fast_hot (sign-off run of
-c76076a), so one cascode did not close it either. The gate now sits on vcno,
-0.84 of VCC - 2 Vbe from two diodes and a divider, so the sink's drain follows
-the output (Design failures, F12 and F14). The run: lv_vds_max 1.12 V at typ
-and at most 1.45 V at any corner; the output sinks' own devices stay between
-0.40 and 1.22 V at typ, fast_hot and slow_cold (signoff sim vce on 844883e).
-Fixed. (The lv floor still misses at slow_cold, 0.288 V, on a switch tail
-sink: another window, on the pending list.)
+A sweep of the hd3 deck's reltol and largest step set the decks' accuracy.
+It ran on the cells between commits ed05154 and c76076a, eight runs at once
+on 8 cores, each one thread, hd3_dbc by tools/fft.py:
 
-Case 3: a model with a cubic fitted at full scale mispredicts SFDR at other amplitudes
---------------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
 
-The input buffer keeps part of its cubic term to cancel the higher orders at
-0.8 Vppd, so its third harmonic goes roughly as c A^2 (1 - A^2); a cubic
-fitted at full scale sees almost none of it and misses the total at 0.4 Vppd
-by 6 dB or more.
+   * - corner
+     - reltol
+     - largest step
+     - hd3_dbc
+     - CPU s
+   * - typ
+     - 1e-4
+     - 1 ps
+     - -61.846
+     - 293
+   * - typ
+     - 1e-4
+     - 2 ps
+     - -61.796
+     - 165
+   * - typ
+     - 1e-4
+     - 5 ps
+     - -61.824
+     - 103
+   * - typ
+     - 3e-4
+     - 5 ps
+     - -61.653
+     - 87
+   * - typ
+     - 1e-3
+     - 2 ps
+     - -61.644
+     - 147
+   * - typ
+     - 1e-3
+     - 5 ps
+     - -61.387
+     - 80
+   * - slow_cold
+     - 1e-4
+     - 2 ps
+     - -76.204
+     - 175
+   * - slow_cold
+     - 1e-4
+     - 5 ps
+     - -76.573
+     - 104
 
-The core bench already shows the shape: tha_core alone in track gives
--84.0 dBc at 0.8 Vppd and -82.0 dBc at 0.4 Vppd at typ (the run), so the
-buffer's distortion does not fall with amplitude as a cubic would; the
-static sweep of design/inbuf_perturbation.py gives -93 dBc at full scale and
--83 dBc at half scale at the chosen comp current.
+Every point lies within 0.5 dB of the 1 ps reference at typ, and 2 ps
+against 5 ps at slow_cold moves 0.37 dB. The decks use reltol 1e-4 and 5 ps,
+and 2 ps for droop, whose figure is a fraction of a millivolt.
 
-Not built yet: the model is the third issue's. Its rule stands in its pending
-entry: a fifth-order term or an alpha3 table against amplitude, fitted from
-block runs at several amplitudes, and a project row comparing model and
-transistors at 0.4 Vppd as well as at full scale.
+In CI's run of ae4c90b each bench's runs took, from each run's own log:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - mean s
+     - run-seconds
+   * - hd3
+     - 15 (5 corners, 10 samples)
+     - 103
+     - 1546
+   * - droop
+     - 35 (5, 30)
+     - 54
+     - 1880
+   * - feedthrough
+     - 25 (5, 20)
+     - 32
+     - 797
+   * - step
+     - 5
+     - 103
+     - 514
+   * - core_hd3
+     - 5
+     - 101
+     - 503
+   * - snr
+     - 5
+     - 6
+     - 31
+   * - power
+     - 1
+     - 11
+     - 11
+   * - track_bw
+     - 5
+     - 1
+     - 5
+
+The command benches (vce, loop, powerup) keep no such log and are not
+counted. The drawn core's run (run B: DRC, LVS, extraction, core_hd3 at three
+corners and two faults) and the whole run together took 18 min 58 s of the
+30 minutes on 8 cores.

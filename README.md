@@ -1,103 +1,132 @@
 # beiholdstage
 
 beiholdstage is a 1 GS/s differential bipolar track-and-hold on IHP SG13G2,
-built from npn13G2 transistors, sg13_lv mirrors, rppd/rsil resistors and
+built from npn13G2 transistors, sg13_lv mirrors, rppd and rsil resistors and
 cap_cmim capacitors. It is the input stage of a 10-bit lidar time-of-flight
 ADC: it takes 0.8 Vppd from a 2 x 50 ohm driver, holds it on 0.8 pF for the
 0.5 ns hold phase, and drives the ADC's sampling switch and 200 fF. Its main
 figure is hold-mode HD3 of -50 dBc at 0.8 Vppd and 476.5625 MHz. One
 technique carries it: a degenerated input pair whose cubic term a crossed,
-less degenerated pair cancels, sized by a junction-by-junction perturbation
+more degenerated pair cancels, sized by a junction-by-junction perturbation
 analysis and set at full scale by a large-signal sweep.
 
-This is the first cut: every block as transistors at the typical corner, every
-bench of the specification, and the sign-off run over all five corners. The
-drawn core, the corners' closure and the SystemVerilog model are not built
-yet; signoff/pending lists them.
+The core (tha_inbuf and the two switched followers) is drawn by one gdstk
+script, checked by the kit's DRC and LVS, and extracted; every row of the
+sign-off runs on the extracted core, and the other blocks on their
+schematics. The real-number model and the datasheet are not built yet, and
+two of the project's own rows (the memory after a step at the cold corners,
+and power-up) are not met; signoff/pending lists them with their figures.
 
 ## Block diagram
 
 ```
                  vcc (3.3 V +/-10 %)
- inp ─┬─ 2 x 50 Ω ─┐  tha_core                                         tha_outbuf
- inn ─┘            │  tha_inbuf:                 2 x tha_sef:           degenerated pair,
-                   └─ main pair (3 mA a side) ─► RL nodes ─ RB ─► QF ─┬─ Ch 0.8 pF ─► CM-held loads, ─► outp ─ ADC TG + Cs
-                      + crossed comp pair        (cascodes   (switched │  hp / hn       followers on a       outn
-                        (0.54 mA a side)          on vcas)   follower) │                rail, 0.6 pF shunts
-                                                  Q_t / Q_h + cascode ─┘
+ inp ─┬─ 2 x 50 Ω ─┐  tha_core (drawn)
+ inn ─┘            │  tha_inbuf                           2 x tha_sef                    tha_outbuf
+                   └─ main pair, 16 + 16 emitters ─► cascodes ─► RL ─ RB ─► QF ─ Rs ─┬─ Ch 0.8 pF ─► degenerated pair, ─► outp ─ ADC gate + Cs
+                      + crossed comp pair, 2 + 2      8 + 8     83 Ω  197 Ω        │   hp / hn      collector level     outn
+                      bleed 783 Ω from vcc                                         │                from the bases,
+                                                       Q_t / Q_h + cascode Q_hc ───┘                CM loop, followers,
+                                                       (bypass keeps Q_hc on)                       780 Ω between outputs
  clkp ─┐  tha_clkbuf: pair ─► followers (+ rppd drop, speed-up cap) ─► ck_t / ck_h ─► steering pairs
  clkn ─┘
- iref ─►  tha_bias: sg13_lv mirrors (cascoded where a port sits high) ─► one sink per tail or follower, vcas, vcas_h
+ iref ─►  tha_bias: sg13_lv mirrors (cascoded where a port sits high) ─► one sink a tail or follower, vcas, vcas_h
 ```
 
-The cells, one block a file, in cells/: tha_inbuf and tha_sef (inside
-tha_core, the block to be drawn), tha_clkbuf, tha_outbuf, tha_bias, and
-tha_top, the whole circuit with wire-load estimates (Cw_*), which every bench
-includes. Each device carries the reason for its size beside it.
+One block a file in cells/: tha_inbuf and tha_sef (inside tha_core),
+tha_clkbuf, tha_outbuf, tha_bias, and tha_top, the whole circuit with the
+wire loads between blocks, which every bench includes. Each device carries
+the reason for its size beside it.
 
 ## Results
 
-Schematic netlist. Every figure here is from one run: `signoff run
-signoff/beiholdstage.toml` on commit 4383216 (the circuits as they stand;
-later commits change comments, documents and how two runs of the core are
-written, not a circuit; CI repeats the run on every commit), in CI's clean clone, 11 min
-20 s on 8 cores for the whole CI; its report is
-build/signoff/beiholdstage/report.json and spec/table.md. Worst means the
-worst of the five corners; mismatch rows run at typ with fixed seeds.
+Every figure below comes from the CI run of commit ae4c90b in a clean
+clone: `signoff run signoff/beiholdstage.toml` (run A: the whole circuit with
+the extracted core and the other blocks' schematics) and `signoff run
+signoff/tha_core.toml` (run B: the drawn core alone, extracted), at the five
+corners of the specification, with the mismatch rows at typ under fixed
+seeds. Later commits change documents and comments, not a circuit. The whole
+CI took 18 min 58 s on 8 cores. Run C is `make crossed` on the circuits of
+ae4c90b: the schematic at eight crossings of the specification's ranges,
+outside CI. Margin is the distance from the worst figure to the limit.
 
-| row | limit | typ | worst corner | source |
+| row | limit | typ | worst (corner) | margin | source | run |
+|---|---|---|---|---|---|---|
+| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | at most -50 dBc | -67.3 dBc | -56.0 dBc (slow_hot) | 6.0 dB | extracted core | A |
+| HD3 under mismatch, 10 samples | at most -50 dBc | | -65.4 dBc (typ) | 15.4 dB | extracted core | A |
+| HD3 stretch at typ | at most -60 dBc | -67.3 dBc | | 7.3 dB | extracted core | A |
+| track-mode -3 dB bandwidth | at least 3 GHz | 4.04 GHz | 3.14 GHz (slow_hot) | 4.6 % | extracted core | A |
+| hold-mode feedthrough | at most -30 dB | -61.2 dB | -49.1 dB (slow_hot) | 19.1 dB | extracted core | A |
+| feedthrough under mismatch, 20 samples | at most -30 dB | | -57.7 dB (typ) | 27.7 dB | extracted core | A |
+| droop over 0.5 ns, full scale | at most 3 mV | 0.71 mV | 1.35 mV (slow_hot) | 1.65 mV | extracted core | A |
+| droop under mismatch, 30 samples | at most 3 mV | | 1.25 mV (typ) | 1.75 mV | extracted core | A |
+| largest npn13G2 Vce | at most 1.6 V | 1.399 V | 1.462 V (fast_cold) | 0.138 V | extracted core | A |
+| power | at most 100 mW at typ | 78.8 mW | | 21.2 mW | extracted core | A |
+| SNR estimate (stretch) | at least 58 dB | 51.0 dB | 49.7 dB (fast_hot) | unmet, pending | extracted core | A |
+| model agreement | at most 3 dB | not built | | pending | | |
+| core area, tha_core.area_um2 | reported | 24395 um2 | | | drawn core | B |
+
+The project's own rows, all at the five corners of run A unless named:
+
+| row | limit | typ | worst (corner) | margin |
 |---|---|---|---|---|
-| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | <= -50 dBc | -62.4 dBc | -55.0 dBc (slow_hot) | schematic |
-| HD3 under mismatch, 10 samples | <= -50 dBc | worst -60.2 dBc | (typ only) | schematic |
-| HD3 stretch at typ | <= -60 dBc | -62.4 dBc, met | | schematic |
-| track-mode -3 dB bandwidth | >= 3 GHz | 4.78 GHz, no peaking | 3.85 GHz (slow_hot) | schematic |
-| hold-mode feedthrough | <= -30 dB | -57.8 dB | -54.6 dB (fast_hot) | schematic |
-| feedthrough under mismatch, 20 samples | <= -30 dB | worst -52.1 dB | (typ only) | schematic |
-| droop over 0.5 ns, full scale | <= 3 mV | 0.72 mV | 1.55 mV (slow_hot) | schematic |
-| droop under mismatch, 30 samples | <= 3 mV | worst 2.43 mV | (typ only) | schematic |
-| largest npn13G2 Vce | <= 1.6 V | 1.538 V | 1.653 V (fast_cold): unmet, pending | schematic |
-| power | <= 100 mW at typ | 83.1 mW | | schematic |
-| SNR estimate (stretch) | >= 58 dB | 49.6 dB | 48.4 dB (fast_hot): unmet, stretch | schematic |
-| model agreement | <= 3 dB | not built | | pending |
-| core area | reported | not drawn | | pending |
+| Vce, the architecture's design rule | at most 1.5 V | 1.399 V | 1.462 V (fast_cold) | 38 mV |
+| lowest Vcb of a conducting npn13G2 | at least -0.2 V | -0.141 V | -0.183 V (fast_cold) | 17 mV |
+| lowest Vcb of the output pair | at least -0.1 V | -0.027 V | -0.042 V (slow_hot) | 58 mV |
+| largest reverse Veb | at most 0.9 V | -0.268 V | -0.215 V (fast_hot) | 1.12 V |
+| peak collector current an emitter | at most 2.5 mA | 2.13 mA | 2.32 mA (fast_cold) | 0.18 mA |
+| largest sg13_lv Vds | at most 1.5 V | 1.096 V | 1.460 V (fast_hot) | 40 mV |
+| lowest Vds of a conducting sg13_lv | at least 0.3 V | 0.445 V | 0.359 V (slow_hot) | 59 mV |
+| largest sg13_lv Vgs | at most 1.5 V | 0.728 V | 0.761 V (slow_hot) | 0.74 V |
+| core_hd3, the core alone in track (run B at typ, slow_cold and fast_hot) | at most -64 dBc | -93.7 dBc | -71.3 dBc (fast_hot) | 7.3 dB |
+| common-mode loop phase margin | at least 60 deg | 79.1 deg | 73.6 deg (fast_cold) | 13.6 deg |
+| first held sample after a full-scale step | at most 0.5 LSB | 0.17 LSB | 1.50 LSB (fast_cold) | unmet, pending |
+| Vce over a 100 ns supply ramp | at most 1.6 V | 1.913 V | 1.972 V (slow_cold) | unmet, pending |
+| Ic an emitter over the ramp | at most 3.5 mA | 4.01 mA | 4.30 mA (fast_cold) | unmet, pending |
+| reference line settled after the ramp | at most 1 mV | 2.83 mV | 3.22 mV (fast_hot) | unmet, pending |
 
-The project's own rows (same run): the core alone in track (finding R8),
--84.0 dBc at full scale and -82.0 dBc at half scale at typ, -73.2 dBc at
-worst (fast_hot), against the input buffer's -64 dBc allocation; the device
-rules of the architecture, all met at typ (Vcb -0.197 V, output pair's Vcb
--0.094 V, peak 1.99 mA an emitter, lv Vds 0.44 to 1.12 V, lv Vgs at most
-0.76 V) and missed at the cold corners by Vce, Vcb and the lv floor, each on
-the pending list with its figure.
+The core row core_hd3 also runs in run A at all five corners: -75.8 dBc at
+slow_hot and fast_cold, -76.0 dBc at slow_cold. The drawn core passes the
+kit's DRC with no error and LVS with 103 devices and 14 ports matched, and
+823 fF of wiring is extracted (run B). The three faults are caught: the comp
+pair uncrossed by core_hd3 (-41.7 dBc at fast_hot), a hold capacitor unit on
+the other side's plate by LVS (run B), and the hold cascode left out by the
+vce bench (run A). At the eight crossed corners (run C) every row held; the
+closest were vcb_min -0.196 V, vce 1.474 V, track_bw 3.72 GHz, core_hd3
+-66.9 dBc (schematic) and droop 1.53 mV.
 
 ## What it needs
 
 - `signoff`, the sign-off command of this machine: it runs every bench at
-  every corner and judges the rows. Only its last line SIGNOFF PASS is signed
-  off; SIGNOFF OPEN means all that failed is on signoff/pending, which this
-  first cut still has.
+  every corner on the extracted core and judges the rows. Only its last line
+  SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on
+  signoff/pending, which still holds the rows named above.
 - ngspice (45 here), the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`),
-  python3 with numpy, and pytest (CI installs it).
+  python3 with numpy, gdstk for the layout script, and pytest; .ci/run
+  installs the Python packages.
 
 ## The two commands
 
 On a fresh machine, from the project's root:
 
-    make sim     # the main job: the hold-mode HD3 bench at typ, printing its FFT figures
-                 # (about 6 minutes on 8 cores: the typ run and its row's 10 mismatch samples)
-    make test    # what CI runs (.ci/run): the FFT's tests, then signoff run, then signoff/pending
+    make sim     # the main job: draws the core, then the hold-mode HD3 bench at typ with its FFT figures
+    make test    # what CI runs (.ci/run): the layout, the FFT's tests, both sign-off runs, then signoff/pending
 
-`make test` fails when the sign-off's verdict is SIGNOFF FAIL or ERROR.
-`make tables` regenerates the sizing tables and the design scripts' outputs.
+`make test` fails when either sign-off's verdict is SIGNOFF FAIL or ERROR.
+`make layout-png` redraws doc/layout.png from the layout (it needs KLayout's
+Python module under `$PYTHON_EXE`), `make tables` regenerates the sizing
+tables and the design scripts' outputs, and `make crossed` runs the crossed
+corners.
 
 ## Where things are
 
 | folder | holds |
 |---|---|
 | cells/ | the hand-written SPICE cells |
+| layout/ | tha_core.py, the gdstk script of the drawn core, and layout_png.py, which draws doc/layout.png |
 | benches/ | the ngspice decks of the rows, with the shared bench conditions, clock and ADC load |
-| tools/ | fft.py (held-output FFT, the hd3 bench's post), vce.py (the device-rule command bench), the posts of the droop, feedthrough and core benches, and wrdata.py, their shared record reader |
-| design/ | ft_table.py, gmid_table.py (sizing tables, CSVs generated and committed), inbuf_perturbation.py, hd3_budget.py, hold_cap.py, each with its generated CSV |
-| tests/ | pytest tests of the FFT; tests/cases/ the inputs the project writes |
-| signoff/ | the configuration, the locked limits (an unchanged copy of the specification's locked table) and pending |
-| docs/ | review.md (findings R1 to R10 and their runs), failures.md (each design failure, cause, fix) |
-| doc/ | design_review.rst (the cases of the second review of the plan) |
+| tools/ | fft.py (the held output's FFT), vce.py and powerup.py (the device-rule command benches), step.py, loop.py, and the posts of the droop, feedthrough and core benches |
+| design/ | the sizing tables and design scripts, each with its generated CSV, and the crossed corners |
+| tests/ | pytest tests of the FFT; tests/cases/ the inputs the project writes; tests/faults/ the deliberate test bugs of the faults |
+| signoff/ | the two configurations, the locked limits (an unchanged copy of the specification's table) and pending |
+| doc/ | design_review.rst (the review table), failures.md (each design failure, its cause, fix and attempts), layout.png |

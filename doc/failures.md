@@ -126,8 +126,8 @@ run that made each figure is named.
   1.97 V at fast_hot, plus the signal; a fixed cascode gate leaves the whole
   span to the cascode.
 - Attempts (vce bench, signoff sim at each corner):
-  1. Series rppd (the plan): rejected on paper by the case's arithmetic, not
-     simulated.
+  1. Series rppd (the architecture's first choice): rejected on paper by
+     the case's arithmetic, not simulated.
   2. lv cascode on vcnl: 1.32 V at typ, 1.691 V at fast_hot.
   3. The cascode's gate on vcno, 0.84 of VCC - 2 Vbe from two npn13G2 diodes
      and an rppd divider, so the sink's drain follows the output: the output
