@@ -513,6 +513,12 @@ Not design failures, but each stopped a row from giving a figure (first
      line): no npn13G2 past a limit at 20 and 100 ns at typ, but the off
      sinks' drains float up, the vcas and vcas_h mirrors' to 3.47 V and the
      switch and clock sinks' to 2.02 to 2.06 V at fast_cold, over BVDSS.
+  4. An npn13G2 follower driving the sinks' gate line from the reference
+     diode's drain, 1.1 k to ground under it (scratch run of
+     tools/powerup.py at typ on the cells of ae4c90b): the clock followers
+     still reach 4.32 mA an emitter, the output followers 1.87 V, and the
+     follower itself sits at 3.02 V of Vce and 3.88 mA while it charges the
+     160 pF; no better than the plain diode.
 - Open: a mend needs a reference line that holds its level through the ramp,
   or sinks held off with their drains clamped, and a bleed whose current
   follows the pair's own so that the pair's collectors cannot pass its
