@@ -24,10 +24,11 @@ and power-up) are not met; signoff/pending lists them with their figures.
  inp ─┬─ 2 x 50 Ω ─┐  tha_core (drawn)
  inn ─┘            │  tha_inbuf                           2 x tha_sef                    tha_outbuf
                    └─ main pair, 16 + 16 emitters ─► cascodes ─► RL ─ RB ─► QF ─ Rs ─┬─ Ch 0.8 pF ─► degenerated pair, ─► outp ─ ADC gate + Cs
-                      + crossed comp pair, 2 + 2      8 + 8     83 Ω  197 Ω        │   hp / hn      collector level     outn
-                      bleed 783 Ω from vcc                                         │                from the bases,
-                                                       Q_t / Q_h + cascode Q_hc ───┘                CM loop, followers,
-                                                       (bypass keeps Q_hc on)                       780 Ω between outputs
+                      + crossed comp pair, 2 + 2,     8 + 8     83 Ω  197 Ω        │   hp / hn      collector level     outn
+                        40 fF on its emitters                                      │                from the bases,
+                      bleed 783 Ω from vcc                                         │                CM loop, followers,
+                                                       Q_t / Q_h + cascode Q_hc ───┘                780 Ω between outputs
+                                                       (bypass keeps Q_hc on)
  clkp ─┐  tha_clkbuf: pair ─► followers (+ rppd drop, speed-up cap) ─► ck_t / ck_h ─► steering pairs
  clkn ─┘
  iref ─►  tha_bias: sg13_lv mirrors (cascoded where a port sits high) ─► one sink a tail or follower, vcas, vcas_h
@@ -37,6 +38,11 @@ One block a file in cells/: tha_inbuf and tha_sef (inside tha_core),
 tha_clkbuf, tha_outbuf, tha_bias, and tha_top, the whole circuit with the
 wire loads between blocks, which every bench includes. Each device carries
 the reason for its size beside it.
+
+![The drawn core, 24395 um2 (run B below): termination and its centre-tap
+capacitor at the bottom, the pair rows, the cascodes and loads, the hold
+capacitor array with the two switched followers on either side, the supply
+rail at the top](doc/layout.png)
 
 ## Results
 
