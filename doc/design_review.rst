@@ -312,4 +312,4 @@ In CI's run of ae4c90b each bench's runs took, from each run's own log:
 The command benches (vce, loop, powerup) keep no such log and are not
 counted. The drawn core's run (run B: DRC, LVS, extraction, core_hd3 at three
 corners and two faults) and the whole run together took 18 min 58 s of the
-30 minutes on 8 cores.
+30 minutes on 8 cores; CI of f290397 took 20 min 31 s with the same figures.

@@ -52,7 +52,8 @@ the extracted core and the other blocks' schematics) and `signoff run
 signoff/tha_core.toml` (run B: the drawn core alone, extracted), at the five
 corners of the specification, with the mismatch rows at typ under fixed
 seeds. Later commits change documents and comments, not a circuit. The whole
-CI took 18 min 58 s on 8 cores. Run C is `make crossed` on the circuits of
+CI took 18 min 58 s on 8 cores; CI of f290397 gave every figure again
+unchanged in 20 min 31 s. Run C is `make crossed` on the circuits of
 ae4c90b: the schematic at eight crossings of the specification's ranges,
 outside CI. Margin is the distance from the worst figure to the limit.
 
