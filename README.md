@@ -55,7 +55,10 @@ seeds. Later commits change documents and comments, not a circuit. The whole
 CI took 18 min 58 s on 8 cores; CI of f290397 gave every figure again
 unchanged in 20 min 31 s. Run C is `make crossed` on the circuits of
 ae4c90b: the schematic at eight crossings of the specification's ranges,
-outside CI. Margin is the distance from the worst figure to the limit.
+outside CI. Run D is `signoff sim signoff/beiholdstage.toml power --corner
+typ --schematic` on 479c75a, the power row on the schematic as the
+specification binds it. Margin is the distance from the worst figure to the
+limit.
 
 | row | limit | typ | worst (corner) | margin | source | run |
 |---|---|---|---|---|---|---|
@@ -68,7 +71,7 @@ outside CI. Margin is the distance from the worst figure to the limit.
 | droop over 0.5 ns, full scale | at most 3 mV | 0.71 mV | 1.35 mV (slow_hot) | 1.65 mV | extracted core | A |
 | droop under mismatch, 30 samples | at most 3 mV | | 1.25 mV (typ) | 1.75 mV | extracted core | A |
 | largest npn13G2 Vce | at most 1.6 V | 1.399 V | 1.462 V (fast_cold) | 0.138 V | extracted core | A |
-| power | at most 100 mW at typ | 78.8 mW | | 21.2 mW | extracted core | A |
+| power | at most 100 mW at typ, on the schematic | 78.8 mW | | 21.2 mW | schematic (D); extracted core 78.8 mW (A) | D |
 | SNR estimate (stretch) | at least 58 dB | 51.0 dB | 49.7 dB (fast_hot) | unmet, pending | extracted core | A |
 | model agreement | at most 3 dB | not built | | pending | | |
 | core area, tha_core.area_um2 | reported | 24395 um2 | | | drawn core | B |
