@@ -153,7 +153,7 @@ and so on) hold each mend's attempts.
      - medium
      - the switched followers' balance sets the spread (QF, Q_t, Q_h, RB,
        CFF); the bypass and D cut moved the spread down
-     - droop_mismatch, 30 samples: worst of 30 samples 1.25 mV against 2.43 mV before; the spread is set by the switched followers, about 0.03 to 0.05 mV per 10 % of one device, the output pair 0.02 mV
+     - droop_mismatch, 30 samples: worst of 30 samples 1.25 mV against 2.43 mV before; the spread is set by the switched followers, about 0.03 to 0.05 mV per 10 % of one device, the output pair 0.02 mV (scratch runs of the droop deck on the schematic of 2b305d1)
    * - T5
      - 0 V straps between ports and nets, which LVS refuses
      - low
