@@ -283,8 +283,8 @@ PAIR_TYPES = {"A": ("main", ("c1p", "inp", "e1p")), "B": ("main", ("c1n", "inn",
 CASCODE_TYPES = {"A": ("cascode", ("rln", "vcas", "c1p")), "B": ("cascode", ("rlp", "vcas", "c1n"))}
 main_rows = rowpair("A", "B", N_MAIN)
 comp_rows = rowpair("a", "b", N_COMP)
-# the comp pair in the middle of the rows: its emitters, degenerated four
-# times as much as the main pair's, keep short lanes
+# the comp pair in the middle of the rows: its emitters, degenerated nearly
+# four times as much as the main pair's, keep short lanes
 pair_rows = [main[:N_MAIN // 2] + comp + main[N_MAIN // 2:] for main, comp in zip(main_rows, comp_rows)]
 cascode_rows = rowpair("A", "B", N_CAS)
 pair_x = [(i - (len(pair_rows[0]) - 1) / 2) * PITCH for i in range(len(pair_rows[0]))]
@@ -411,6 +411,11 @@ vertical(-4.0, 2.0, "e1p", ("pbot", "pk"))
 vertical(4.0, 2.0, "e1n", ("pbot", "pk"))
 vertical(-1.8, 1.0, "e2p", ("pbot", "pk"))
 vertical(1.8, 1.0, "e2n", ("pbot", "pk"))
+x_rl = max(cascode_bounds) - 1.2
+vertical(-x_rl, 1.5, "rln", ("pk", "ktop"))
+vertical(x_rl, 1.5, "rlp", ("pk", "ktop"))
+for sign, net in ((-1, "inp"), (1, "inn")):
+    vertical(sign * x_input, 1.0, net, ("pmid",), ends=(termination[net][0],))
 
 # comp emitter caps over the pair rows: the top plate drops to an island on
 # its emitter's vertical, the bottom plate runs out to its side's spine
@@ -423,11 +428,6 @@ for sign in (-1, 1):
     stack("m4", "m5", x_island - 0.6, y_mid - 0.4, x_island + 0.6, y_mid + 0.4)
     topvia(x_island, y_mid, 1)
     box("tm1", x_island - sign * 0.82, y_mid - 0.82, x - sign * (CC / 2 - 0.5), y_mid + 0.82)
-x_rl = max(cascode_bounds) - 1.2
-vertical(-x_rl, 1.5, "rln", ("pk", "ktop"))
-vertical(x_rl, 1.5, "rlp", ("pk", "ktop"))
-for sign, net in ((-1, "inp"), (1, "inn")):
-    vertical(sign * x_input, 1.0, net, ("pmid",), ends=(termination[net][0],))
 
 # hold capacitors: 2 x N_CH units, A B A B over B A B A across the axis;
 # each unit's top plate drops through an island to its lane in the middle
