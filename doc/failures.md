@@ -577,3 +577,21 @@ Not design failures, but each stopped a row from giving a figure (first
   its zero down against the added poles: 3.138 GHz at slow_hot with no
   peaking at any corner, hd3 at slow_hot -56.0 dBc as before (signoff sim
   track_bw and hd3 on the extracted core).
+
+## F40. Drawing slips on the way to the sixteen-emitter rows
+
+- Seen: in the drawing checks of the new rows (signoff run
+  signoff/tha_core.toml --only drc,lvs,pex, between 1080402 and 6f6495b):
+  LVS of the unchanged script against the 16 + 16 cell (4 emitters drawn a
+  side, Rm 1.51 um); after widening, the centre-tap cap and 14 pair cells
+  off gnd, since the spines had moved out with the row's end; six V2.b
+  errors where the bleeds' vias met the outer pair cells' collector vias in
+  the pk lanes; with the comp caps, an M5.b error between the cap's bottom
+  plate and its island, and LVS open because the top plate's tab stopped
+  short of the TopVia1.
+- Cause: positions taken from the row's ends (spines, inputs) and via spans
+  that only knew the old row's width; a tab drawn from the wrong edge.
+- Fix: the spines and inputs placed from the centre-tap cap's edge, the
+  bleeds' vias kept clear of the collector stubs, the caps moved out to
+  6.2 um and the tab drawn over the via: no DRC error and an LVS match
+  (6f6495b).
