@@ -3,7 +3,7 @@ CORE := signoff/tha_core.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff tables layout layout-png crossed
+.PHONY: sim test pytest signoff tables layout layout-png crossed datasheet model-sweep
 
 # main job: hold-mode hd3 at typ with its fft figures
 sim: layout
@@ -42,3 +42,18 @@ tables:
 # specification's ranges allow beyond its five
 crossed:
 	signoff sim design/crossed_corners.toml vce track_bw core_hd3 droop --samples 0 --schematic
+
+# the model alone over frequency and amplitude at typ, with its parameters from
+# the model bench's run, and the transistor points beside it; outside ci
+model-sweep: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	signoff sim $(CONFIG) model --corner typ --samples 0 -j 1 --out build/model
+	$(PYTHON) model/sweep.py build/model
+	$(PYTHON) model/points.py build/model
+
+# the datasheet's curves in doc/datasheet and its table, one simulation at a
+# time; ONLY=bw,step leaves out the hd3 plots, which read the model's sweep,
+# and SIGNOFF_RUN=CLONE copies the values of a clean clone's make test
+datasheet: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/datasheet.py $(if $(ONLY),--only $(ONLY)) $(if $(SIGNOFF_RUN),--signoff-run $(SIGNOFF_RUN))

@@ -23,6 +23,8 @@ Rcn cn clkn 50
 save v(outp) v(outn)
 ac dec 100 10e6 40e9
 let g = vdb(outp,outn)
+* the datasheet's curve
+wrdata track_bw.dat g
 meas ac gain_db find g at=10e6
 let gpk = vecmax(g)
 let peaking_db = gpk - gain_db

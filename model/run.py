@@ -17,7 +17,7 @@ STAGE_AMPS = (0.2, 0.4, 0.5)
 FULL, HALF = 0.4, 0.2
 # the sweep's coherent points in 128 samples, 54.7 to 492.2 MHz
 SWEEP = (7, 15, 23, 31, 39, 47, 55, 61, 63)
-# unused bias lines of the output-stage run, held where the core's tails sit
+# unused bias lines of the output-stage run, at a fixed level with the sinks saturated
 LINES = {"i_main": 1.0, "i_comp": 1.0, "i_swp": 1.2, "i_swn": 1.2}
 
 

@@ -13,9 +13,11 @@ analysis and set at full scale by a large-signal sweep.
 The core (tha_inbuf and the two switched followers) is drawn by one gdstk
 script, checked by the kit's DRC and LVS, and extracted; every row of the
 sign-off runs on the extracted core, and the other blocks on their
-schematics. The real-number model and the datasheet are not built yet, and
-two of the project's own rows (the memory after a step at the cold corners,
-and power-up) are not met; signoff/pending lists them with their figures.
+schematics. A real-number SystemVerilog model under Verilator, fitted from
+the blocks' own runs, gives the HD3 and SFDR over input frequency and
+amplitude, and doc/datasheet.md is the datasheet. Two of the project's own
+rows (the memory after a step at the cold corners, and power-up) are not
+met; signoff/pending lists them with their figures.
 
 ## Block diagram
 
@@ -46,19 +48,20 @@ rail at the top](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the CI run of commit ae4c90b in a clean
+Every figure below comes from the CI run of commit 801d116 in a clean
 clone: `signoff run signoff/beiholdstage.toml` (run A: the whole circuit with
 the extracted core and the other blocks' schematics) and `signoff run
 signoff/tha_core.toml` (run B: the drawn core alone, extracted), at the five
 corners of the specification, with the mismatch rows at typ under fixed
-seeds. Later commits change documents and comments, not a circuit. The whole
-CI took 18 min 58 s on 8 cores; CI of f290397 gave every figure again
-unchanged in 20 min 31 s. Run C is `make crossed` on the circuits of
-ae4c90b: the schematic at eight crossings of the specification's ranges,
-outside CI. Run D is `signoff sim signoff/beiholdstage.toml power --corner
-typ --schematic` on 479c75a, the power row on the schematic as the
-specification binds it. Margin is the distance from the worst figure to the
-limit.
+seeds. The circuits are those of ae4c90b, whose CI gave every other row's
+figure unchanged; later commits add the model and documents, not a circuit.
+The whole CI took 22 min 9 s on 8 cores, part of it beside other runs. Run
+C is `make crossed` on the circuits of ae4c90b: the schematic at eight
+crossings of the specification's ranges, outside CI. Run D is the power row
+on the schematic, as the specification binds it (`make datasheet`). Run E
+is `make model-sweep` at typ. doc/datasheet.md gives every row with its
+minimum, typical and maximum over the corners. Margin is the distance from
+the worst figure to the limit.
 
 | row | limit | typ | worst (corner) | margin | source | run |
 |---|---|---|---|---|---|---|
@@ -73,7 +76,7 @@ limit.
 | largest npn13G2 Vce | at most 1.6 V | 1.399 V | 1.462 V (fast_cold) | 0.138 V | extracted core | A |
 | power | at most 100 mW at typ, on the schematic | 78.8 mW | | 21.2 mW | schematic (D); extracted core 78.8 mW (A) | D |
 | SNR estimate (stretch) | at least 58 dB | 51.0 dB | 49.7 dB (fast_hot) | unmet, pending | extracted core | A |
-| model agreement | at most 3 dB | not built | | pending | | |
+| model agreement, HD3 at full scale | at most 3 dB at typ | 0.375 dB | | 2.6 dB | model and extracted core | A |
 | core area, tha_core.area_um2 | reported | 24395 um2 | | | drawn core | B |
 
 The project's own rows, all at the five corners of run A unless named:
@@ -94,14 +97,17 @@ The project's own rows, all at the five corners of run A unless named:
 | Vce over a 100 ns supply ramp | at most 1.6 V | 1.913 V | 1.972 V (slow_cold) | unmet, pending |
 | Ic an emitter over the ramp | at most 3.5 mA | 4.01 mA | 4.30 mA (fast_cold) | unmet, pending |
 | reference line settled after the ramp | at most 1 mV | 2.83 mV | 3.22 mV (fast_hot) | unmet, pending |
+| model agreement, HD3 at 0.4 Vppd (typ) | at most 3 dB | 1.772 dB | | 1.2 dB |
+| model SFDR at full scale, 54.7 to 492.2 MHz (typ) | at least 60 dB | 66.86 dB | | 6.9 dB |
 
 The core row core_hd3 also runs in run A at all five corners: -75.8 dBc at
 slow_hot and fast_cold, -76.0 dBc at slow_cold. The drawn core passes the
 kit's DRC with no error and LVS with 103 devices and 14 ports matched, and
-823 fF of wiring is extracted (run B). The three faults are caught: the comp
+823 fF of wiring is extracted (run B). The four faults are caught: the comp
 pair uncrossed by core_hd3 (-41.7 dBc at fast_hot), a hold capacitor unit on
-the other side's plate by LVS (run B), and the hold cascode left out by the
-vce bench (run A). At the eight crossed corners (run C) every row held; the
+the other side's plate by LVS (run B), the hold cascode left out by the
+vce bench (run A), and the comp pair's tail mirror 20 % short by the model's
+SFDR (52.6 dB, run A). At the eight crossed corners (run C) every row held; the
 closest were vcb_min -0.196 V, vce 1.474 V, track_bw 3.72 GHz, core_hd3
 -66.9 dBc (schematic) and droop 1.53 mV.
 
@@ -112,8 +118,9 @@ closest were vcb_min -0.196 V, vce 1.474 V, track_bw 3.72 GHz, core_hd3
   SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on
   signoff/pending, which still holds the rows named above.
 - ngspice (45 here), the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk`),
-  python3 with numpy, gdstk for the layout script, and pytest; .ci/run
-  installs the Python packages.
+  Verilator (5.046 here) and a C++ compiler for the model, python3 with
+  numpy, gdstk for the layout script, matplotlib for the plots, and pytest;
+  .ci/run installs what is missing.
 
 ## The two commands
 
@@ -123,10 +130,13 @@ On a fresh machine, from the project's root:
     make test    # what CI runs (.ci/run): the layout, the FFT's tests, both sign-off runs, then signoff/pending
 
 `make test` fails when either sign-off's verdict is SIGNOFF FAIL or ERROR.
-`make layout-png` redraws doc/layout.png from the layout (it needs KLayout's
-Python module under `$PYTHON_EXE`), `make tables` regenerates the sizing
-tables and the design scripts' outputs, and `make crossed` runs the crossed
-corners.
+`make model-sweep` runs the model bench at typ, then the model alone over
+input frequency and amplitude (model/sweep.csv, doc/datasheet/model_sweep.png)
+and the hd3 deck at nine points beside it (doc/datasheet/hd3_points.csv);
+`make datasheet` draws the datasheet's curves. `make layout-png` redraws
+doc/layout.png from the layout (it needs KLayout's Python module under
+`$PYTHON_EXE`), `make tables` regenerates the sizing tables and the design
+scripts' outputs, and `make crossed` runs the crossed corners.
 
 ## Where things are
 
@@ -135,8 +145,9 @@ corners.
 | cells/ | the hand-written SPICE cells |
 | layout/ | tha_core.py, the gdstk script of the drawn core, and layout_png.py, which draws doc/layout.png |
 | benches/ | the ngspice decks of the rows, with the shared bench conditions, clock and ADC load |
-| tools/ | fft.py (the held output's FFT), vce.py and powerup.py (the device-rule command benches), step.py, loop.py, and the posts of the droop, feedthrough and core benches |
+| model/ | tha.sv, the real-number model, and main.cpp, its driver under Verilator; run.py, the model bench; sweep.py and points.py, the sweep and the transistor points of make model-sweep, and sweep.csv |
+| tools/ | fft.py (the held output's FFT), vce.py and powerup.py (the device-rule command benches), step.py, loop.py, the posts of the droop, feedthrough and core benches, and datasheet.py, the datasheet's curves |
 | design/ | the sizing tables and design scripts, each with its generated CSV, and the crossed corners |
-| tests/ | pytest tests of the FFT; tests/cases/ the inputs the project writes; tests/faults/ the deliberate test bugs of the faults |
+| tests/ | pytest tests of the FFT and the model; tests/cases/ the inputs the project writes; tests/faults/ the deliberate test bugs of the faults |
 | signoff/ | the two configurations, the locked limits (an unchanged copy of the specification's table) and pending |
-| doc/ | design_review.rst (the review table), failures.md (each design failure, its cause, fix and attempts), layout.png |
+| doc/ | datasheet.md with its curves in doc/datasheet/, design_review.rst (the review table), failures.md (each design failure, its cause, fix and attempts), layout.png |

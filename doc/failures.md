@@ -595,3 +595,22 @@ Not design failures, but each stopped a row from giving a figure (first
   bleeds' vias kept clear of the collector stubs, the caps moved out to
   6.2 um and the tab drawn over the via: no DRC error and an LVS match
   (6f6495b).
+
+## F41. The model's agreement at 0.4 Vppd
+
+- Seen: the model bench's first fit agreed at full scale (0.24 dB) but not
+  at 0.4 Vppd: -70.65 dBc against the transistors' -76.32, 5.7 dB (signoff
+  sim model at typ, build/m1, on 801d116's parents).
+- Cause: the track stage was fitted by least squares on the hold node's
+  waveform, where the fundamental outweighs the third harmonic by 80 dB, so
+  alpha3 and alpha5 followed the gain's compression and not the HD3. And the
+  input buffer's HD3 is no cubic with a fifth-order term: -92.9, -82.1,
+  -79.1, -82.3, -81.2, -68.0 and -59.4 dBc at 0.2, 0.4, 0.6, 0.7, 0.8, 0.9
+  and 1.0 Vppd, a null near full scale and a steep rise above it.
+- Attempt 1: each stage fitted on its third-harmonic phasor, weighted so that
+  every amplitude counts in dBc, the fundamental's compression left out:
+  4.9 dB at 0.4 Vppd, 0.66 dB at full scale (build/m2).
+- Attempt 2: seven amplitudes in track instead of three: 4.6 dB (build/m3).
+- Attempt 3: a seventh-order term in the track stage, the fit within 1.5 dB
+  of every amplitude's HD3: 1.77 dB at 0.4 Vppd and 0.38 dB at full scale
+  (build/model, the run behind model/sweep.csv).
