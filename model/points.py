@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from run import bench, figures  # noqa: E402
+from run import bench, figures, spice  # noqa: E402
 
 PROG = "model/points.py"
 # the hd3 deck at typ, at full scale over frequency and at 476.5625 MHz over amplitude
@@ -25,20 +24,15 @@ def fail(msg):
 
 def point(run, work, cycles, amp):
     name = f"hd3_{cycles}_{amp}"
-    lines = []
+    lines, changed = [], 0
     for line in bench(os.path.join(run, "header.spice"), os.path.join(run, "cells.spice"), "hd3", amp=amp):
         if line.startswith(".param") and "fin={61e9/128}" in line:
             line = line.replace("fin={61e9/128}", f"fin={{{cycles}e9/128}}")
+            changed += 1
         lines.append(line.replace("hd3.dat", name + ".dat"))
-    path = os.path.join(work, name + ".sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    log = os.path.join(work, name + ".log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", path], cwd=work, stdout=f, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses", text, re.M | re.I):
-        fail(f"ngspice failed on {name}; see {log}")
+    if changed != 1:
+        fail("benches/hd3.sp has no '.param ... fin={61e9/128}' line to set")
+    spice(work, name, lines)
     return figures(os.path.join(work, name + ".dat"), cycles, 128)
 
 
