@@ -357,11 +357,12 @@ def droop_rate(t, data):
 
 
 def hold_amplitude(t, v):
-    # sine at fin plus a slow cubic for droop, over 8 input cycles of static hold
+    # sine at fin plus a slow cubic for droop, over 8 input cycles of static
+    # hold; the sine on the record's own time, as the track phasor
     m = (t >= 11.5e-9) & (t <= 11.5e-9 + 8 / FIN)
-    tt = t[m] - t[m][0]
+    tt, slow = t[m], t[m] - t[m][0]
     w = 2 * np.pi * FIN
-    a = np.column_stack([np.sin(w * tt), np.cos(w * tt), np.ones_like(tt), tt, tt**2, tt**3])
+    a = np.column_stack([np.sin(w * tt), np.cos(w * tt), np.ones_like(tt), slow, slow**2, slow**3])
     c, *_ = np.linalg.lstsq(a, v[m], rcond=None)
     return complex(c[1], -c[0])
 
