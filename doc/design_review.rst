@@ -7,7 +7,7 @@ round (T1 to T5) has one line: the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. Severity is high
 where a limit or a device rule fails, medium where a margin or a figure is
 wrong, and low where only the records are. Figures come from CI's run of
-commit 801d116 in a clean clone, whose circuits are those of ae4c90b and
+commit 2814a16 in a clean clone, whose circuits are those of ae4c90b and
 whose figures match CI's run of ae4c90b: run A is ``signoff run
 signoff/beiholdstage.toml`` (every row on the extracted core, the other
 blocks on their schematics, five corners, mismatch at typ) and run B is
@@ -81,16 +81,16 @@ each mend's attempts.
      - design/hd3_budget.py carries each stage's HD3 as a complex figure;
        the model carries a cubic on the slope in each stage and is fitted
        on the third harmonic's phasor (F41)
-     - model_hd3 at typ, 0.38 dB (model -66.96 dBc, transistors -67.33);
-       with the comp mirror at 28 fingers of 35 (-20 %) 0.33 dB (-52.67
+     - model_hd3 at typ, 0.34 dB (model -67.00 dBc, transistors -67.33);
+       with the comp mirror at 28 fingers of 35 (-20 %) 0.35 dB (-52.65
        against -53.00) and at 42 (+20 %) 0.15 dB (-56.61 against -56.76);
-       at 0.4 Vppd 1.77, 0.73 and 1.36 dB (run A, and signoff sim model at
-       typ on two copies of 801d116 with the mirror changed)
+       at 0.4 Vppd 1.76, 0.77 and 1.36 dB (run A, and signoff sim model at
+       typ on two copies of 2814a16 with the mirror changed)
    * - R10
      - no arithmetic for CI's time
      - medium
      - reltol 1e-4 and 5 ps from a sweep in which hd3 moves under 0.5 dB
-     - the whole CI on 8 cores: 18 min 58 s for the CI of ae4c90b, 22 min 9 s for the CI of 801d116 with the model bench, part of it beside other runs; run times below
+     - the whole CI on 8 cores: 18 min 58 s for the CI of ae4c90b; with the model bench 22 min 9 s for the CI of 801d116 and 26 min 32 s for that of 2814a16, each beside other runs; run times below
    * - P1
      - no vcas closes the input pair's Vcb window
      - high
@@ -110,10 +110,10 @@ each mend's attempts.
      - the agreement rows run with the model's noise off; the output
        stage is fitted in hold, clocked, with the ADC gate and its load,
        and carries a term on the hold node's slope for the sampling
-     - model bench at typ (run A): noise off -66.96 and -74.54 dBc at 0.8
-       and 0.4 Vppd; noise on (seed 1) -62.84 and -62.53 dBc, the noise bin
-       above the HD3 at 0.4 Vppd as found; the slope term left out -66.95
-       and -74.53 dBc, since the gate's kick lies in the output stage's
+     - model bench at typ (run A): noise off -67.00 and -74.56 dBc at 0.8
+       and 0.4 Vppd; noise on (seed 1) -62.85 and -62.52 dBc, the noise bin
+       above the HD3 at 0.4 Vppd as found; the slope term left out -66.99
+       and -74.54 dBc, since the gate's kick lies in the output stage's
        cubic fitted in hold
    * - P4
      - memory after a full-scale step; the followers' heat
@@ -324,7 +324,8 @@ In CI's run of ae4c90b each bench's runs took, from each run's own log:
 
 The command benches (vce, loop, powerup) keep no such log and are not
 counted. The model bench, also a command bench, took 181 s at typ in CI's
-run of 801d116 (its run folder's first and last files), once for its rows
-and once more for the fault on its SFDR row. The drawn core's run (run B: DRC, LVS, extraction, core_hd3 at three
+run of 801d116 and 230 s in that of 2814a16 (its run folder's first and
+last files), once for its rows and once more for the fault on its SFDR
+row. The drawn core's run (run B: DRC, LVS, extraction, core_hd3 at three
 corners and two faults) and the whole run together took 18 min 58 s of the
 30 minutes on 8 cores; CI of f290397 took 20 min 31 s with the same figures.

@@ -48,14 +48,14 @@ rail at the top](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the CI run of commit 801d116 in a clean
+Every figure below comes from the CI run of commit 2814a16 in a clean
 clone: `signoff run signoff/beiholdstage.toml` (run A: the whole circuit with
 the extracted core and the other blocks' schematics) and `signoff run
 signoff/tha_core.toml` (run B: the drawn core alone, extracted), at the five
 corners of the specification, with the mismatch rows at typ under fixed
 seeds. The circuits are those of ae4c90b, whose CI gave every other row's
 figure unchanged; later commits add the model and documents, not a circuit.
-The whole CI took 22 min 9 s on 8 cores, part of it beside other runs. Run
+That CI took 26 min 32 s on 8 cores, beside the datasheet's own runs. Run
 C is `make crossed` on the circuits of ae4c90b: the schematic at eight
 crossings of the specification's ranges, outside CI. Run D is the power row
 on the schematic, as the specification binds it (`make datasheet`). Run E
@@ -76,7 +76,7 @@ the worst figure to the limit.
 | largest npn13G2 Vce | at most 1.6 V | 1.399 V | 1.462 V (fast_cold) | 0.138 V | extracted core | A |
 | power | at most 100 mW at typ, on the schematic | 78.8 mW | | 21.2 mW | schematic (D); extracted core 78.8 mW (A) | D |
 | SNR estimate (stretch) | at least 58 dB | 51.0 dB | 49.7 dB (fast_hot) | unmet, pending | extracted core | A |
-| model agreement, HD3 at full scale | at most 3 dB at typ | 0.375 dB | | 2.6 dB | model and extracted core | A |
+| model agreement, HD3 at full scale | at most 3 dB at typ | 0.336 dB | | 2.7 dB | model and extracted core | A |
 | core area, tha_core.area_um2 | reported | 24395 um2 | | | drawn core | B |
 
 The project's own rows, all at the five corners of run A unless named:
@@ -97,7 +97,7 @@ The project's own rows, all at the five corners of run A unless named:
 | Vce over a 100 ns supply ramp | at most 1.6 V | 1.913 V | 1.972 V (slow_cold) | unmet, pending |
 | Ic an emitter over the ramp | at most 3.5 mA | 4.01 mA | 4.30 mA (fast_cold) | unmet, pending |
 | reference line settled after the ramp | at most 1 mV | 2.83 mV | 3.22 mV (fast_hot) | unmet, pending |
-| model agreement, HD3 at 0.4 Vppd (typ) | at most 3 dB | 1.772 dB | | 1.2 dB |
+| model agreement, HD3 at 0.4 Vppd (typ) | at most 3 dB | 1.761 dB | | 1.2 dB |
 | model SFDR at full scale, 54.7 to 492.2 MHz (typ) | at least 60 dB | 66.86 dB | | 6.9 dB |
 
 The core row core_hd3 also runs in run A at all five corners: -75.8 dBc at

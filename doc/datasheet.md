@@ -74,7 +74,7 @@ a clock period. Figures hold at five corners:
 ## Electrical characteristics
 
 The figures come from four runs. Run A is CI's `signoff run
-signoff/beiholdstage.toml` in a clean clone of commit 801d116: every row at
+signoff/beiholdstage.toml` in a clean clone of commit 2814a16: every row at
 the five corners on the extracted core and the other blocks' schematics,
 with the mismatch rows at typ under fixed seeds. Run B is the same CI's
 `signoff run signoff/tha_core.toml`, the drawn core alone. Run D is the
@@ -98,7 +98,7 @@ their attempts. The rows after the core area are the project's own.
 | droop under mismatch | at most 3 mV | 0.7451 | 30 samples, mean 0.8967 | 1.247 | sample 14 | extracted core | A |
 | largest npn13G2 Vce, clocked at full scale | at most 1.6 V | 1.349 | 1.399 | 1.462 | fast_cold | extracted core | A |
 | power, clocked at full scale | at most 100 mW |  | 78.83 (schematic); 78.82 (extracted core) |  | typ | schematic | D; A |
-| model against transistors, HD3 at full scale | at most 3 dB |  | 0.375 |  | typ | model and extracted core | A; E |
+| model against transistors, HD3 at full scale | at most 3 dB |  | 0.336 |  | typ | model and extracted core | A; E |
 | HD3 at typ (stretch) | at most -60 dBc, stretch |  | -67.33 |  | typ | extracted core | A |
 | SNR, estimated from .noise and kT/C (stretch) (unmet, pending) | at least 58 dB, stretch | 49.73 | 51.02 | 52.27 | fast_hot | extracted core | A |
 | drawn core area, tha_core.area_um2 | reported |  | 24395 |  |  | drawn core | B |
@@ -116,13 +116,14 @@ their attempts. The rows after the core area are the project's own.
 | largest npn13G2 Vce over a supply ramp (unmet, pending) | at most 1.6 V | 1.835 | 1.913 | 1.972 | slow_cold | extracted core | A |
 | largest collector current an emitter over the ramp (unmet, pending) | at most 3.5 mA | 3.333 | 4.008 | 4.3 | fast_cold | extracted core | A |
 | reference line's move in the ramp run's last 10 ns (unmet, pending) | at most 1 mV | 2.429 | 2.83 | 3.224 | fast_hot | extracted core | A |
-| model against transistors, HD3 at 0.4 Vppd | at most 3 dB |  | 1.772 |  | typ | model and extracted core | A; E |
+| model against transistors, HD3 at 0.4 Vppd | at most 3 dB |  | 1.761 |  | typ | model and extracted core | A; E |
 | model's SFDR at full scale, 54.7 to 492.2 MHz | at least 60 dB |  | 66.86 |  | typ | model | A; E |
 
 ## Curves
 
 `make datasheet` draws each curve from its own simulation, and the line
-beneath each plot names that run and its commit.
+beneath each plot names that run and its commit; a commit marked dirty held
+only the files that the same make runs had written.
 
 ![Track-mode response at the five corners](datasheet/track_bw.png)
 
@@ -143,8 +144,9 @@ line and the transistor runs as markers.
 
 ![Hold-mode HD3 against amplitude](datasheet/hd3_amp.png)
 
-Hold-mode HD3 at 476.5625 MHz against amplitude, the model's sweep as a line
-and the transistor runs as markers.
+Hold-mode HD3 against amplitude, the model's sweep as a line at 477.5 MHz,
+its nearest coherent point in 1024 samples, and the transistor runs at
+476.5625 MHz as markers.
 
 ## Model
 
@@ -185,7 +187,7 @@ the agreement rows above. The parameters at typ (run E):
 | τ3 | -0.04368 | ps/V² |
 | hold-node bandwidth | 4.188 | GHz |
 | droop d | 7.361 | 1/µs |
-| feedthrough | -8.678e-4 | |
+| feedthrough | 8.678e-4 | |
 | noise at the hold node | 361.0 | µV rms |
 | g1 | 2.0448 | |
 | g3 | -0.12013 | 1/V² |

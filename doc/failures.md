@@ -600,7 +600,7 @@ Not design failures, but each stopped a row from giving a figure (first
 
 - Seen: the model bench's first fit agreed at full scale (0.24 dB) but not
   at 0.4 Vppd: -70.65 dBc against the transistors' -76.32, 5.7 dB (signoff
-  sim model at typ, build/m1, on 801d116's parents).
+  sim model at typ on the bench's first cut, before 801d116).
 - Cause: the track stage was fitted by least squares on the hold node's
   waveform, where the fundamental outweighs the third harmonic by 80 dB, so
   alpha3 and alpha5 followed the gain's compression and not the HD3. And the
@@ -609,8 +609,19 @@ Not design failures, but each stopped a row from giving a figure (first
   and 1.0 Vppd, a null near full scale and a steep rise above it.
 - Attempt 1: each stage fitted on its third-harmonic phasor, weighted so that
   every amplitude counts in dBc, the fundamental's compression left out:
-  4.9 dB at 0.4 Vppd, 0.66 dB at full scale (build/m2).
-- Attempt 2: seven amplitudes in track instead of three: 4.6 dB (build/m3).
+  4.9 dB at 0.4 Vppd, 0.66 dB at full scale (the same, second cut).
+- Attempt 2: seven amplitudes in track instead of three: 4.6 dB (third cut).
 - Attempt 3: a seventh-order term in the track stage, the fit within 1.5 dB
   of every amplitude's HD3: 1.77 dB at 0.4 Vppd and 0.38 dB at full scale
-  (build/model, the run behind model/sweep.csv).
+  (CI's run of 801d116); 1.76 and 0.34 dB once F42 was mended (CI's run of
+  2814a16).
+
+## F42. The model's feedthrough read with the wrong sign
+
+- Seen: the model bench gave the feedthrough ratio 158 degrees from the
+  track phasor, so the model took it as negative (CI's run of 801d116).
+- Cause: the static-hold fit timed its sine from the window's start, the
+  track phasor from the record's start.
+- Fix: both on the record's own time: -15 degrees, so a positive ratio of
+  -61.2 dB (2814a16). The model's HD3 moved by 0.04 dB at full scale and
+  0.01 dB at 0.4 Vppd (signoff sim model at typ on 801d116 and 2814a16).
