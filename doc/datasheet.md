@@ -139,12 +139,13 @@ after the step up and the step down.
 
 ![Hold-mode HD3 against input frequency](datasheet/hd3_fin.png)
 
-Hold-mode HD3 at full scale against input frequency, the model's sweep as a
-line and the transistor runs as markers.
+Hold-mode HD3 at full scale against input frequency, the model's sweep
+without its noise as a line and the transistor runs as markers.
 
 ![Hold-mode HD3 against amplitude](datasheet/hd3_amp.png)
 
-Hold-mode HD3 against amplitude, the model's sweep as a line at 477.5 MHz,
+Hold-mode HD3 against amplitude, the model's sweep without its noise as a
+line at 477.5 MHz,
 its nearest coherent point in 1024 samples, and the transistor runs at
 476.5625 MHz as markers.
 
