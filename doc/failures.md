@@ -611,8 +611,8 @@ Not design failures, but each stopped a row from giving a figure (first
   every amplitude counts in dBc, the fundamental's compression left out:
   4.9 dB at 0.4 Vppd, 0.66 dB at full scale (the same, second cut).
 - Attempt 2: seven amplitudes in track instead of three: 4.6 dB (third cut).
-- Attempt 3: a seventh-order term in the track stage, the fit within 1.5 dB
-  of every amplitude's HD3: 1.77 dB at 0.4 Vppd and 0.38 dB at full scale
+- Attempt 3: a seventh-order term in the track stage, the fit within 1.2 dB
+  of the core's HD3 from 0.4 to 1.0 Vppd and 2.4 dB at 0.2 Vppd: 1.77 dB at 0.4 Vppd and 0.38 dB at full scale
   (CI's run of 801d116); 1.76 and 0.34 dB once F42 was mended (CI's run of
   2814a16).
 
