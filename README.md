@@ -58,9 +58,9 @@ figure unchanged; later commits add the model and documents, not a circuit.
 That CI took 26 min 32 s on 8 cores, beside the datasheet's own runs. Run
 C is `make crossed` on the circuits of ae4c90b: the schematic at eight
 crossings of the specification's ranges, outside CI. Run D is the power row
-on the schematic, as the specification binds it (`make datasheet`). Run E
-is `make model-sweep` at typ. doc/datasheet.md gives every row with its
-minimum, typical and maximum over the corners. Margin is the distance from
+on the schematic, as the specification binds it (`make datasheet` on
+2814a16). doc/datasheet.md gives every row with its minimum, typical and
+maximum over the corners, and the model's curves. Margin is the distance from
 the worst figure to the limit.
 
 | row | limit | typ | worst (corner) | margin | source | run |
@@ -127,7 +127,7 @@ closest were vcb_min -0.196 V, vce 1.474 V, track_bw 3.72 GHz, core_hd3
 On a fresh machine, from the project's root:
 
     make sim     # the main job: draws the core, then the hold-mode HD3 bench at typ with its FFT figures
-    make test    # what CI runs (.ci/run): the layout, the FFT's tests, both sign-off runs, then signoff/pending
+    make test    # what CI runs (.ci/run): the layout, the FFT's and the model's tests, both sign-off runs, then signoff/pending
 
 `make test` fails when either sign-off's verdict is SIGNOFF FAIL or ERROR.
 `make model-sweep` runs the model bench at typ, then the model alone over
