@@ -7,7 +7,7 @@ ADC: it takes 0.8 Vppd from a 2 x 50 ohm driver, holds it on 0.8 pF for the
 0.5 ns hold phase, and drives the ADC's sampling switch and 200 fF. Its main
 figure is hold-mode HD3 of -50 dBc at 0.8 Vppd and 476.5625 MHz. One
 technique carries it: a degenerated input pair whose cubic term a crossed,
-more degenerated pair cancels, sized by a junction-by-junction perturbation
+less degenerated pair cancels, sized by a junction-by-junction perturbation
 analysis and set at full scale by a large-signal sweep.
 
 The core (tha_inbuf and the two switched followers) is drawn by one gdstk
