@@ -34,25 +34,15 @@ def fail(msg):
 
 
 def spice(run, name, lines):
-    path = os.path.join(run, name + ".sp")
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    log = os.path.join(run, name + ".log")
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", path], cwd=run, stdout=f, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if r.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|doAnalyses|no such|not available",
-                                       text, re.M | re.I):
-        fail(f"ngspice failed on {name} (exit {r.returncode}); see {log}")
-    return text
+    return finish(run, name, start(run, name, lines))
 
 
 def start(run, name, lines):
     path = os.path.join(run, name + ".sp")
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
-    log = open(os.path.join(run, name + ".log"), "w")
-    proc = subprocess.Popen(["ngspice", "-b", path], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(run, name + ".log"), "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", path], cwd=run, stdout=log, stderr=subprocess.STDOUT)
     RUNNING.append(proc)
     return proc
 

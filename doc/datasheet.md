@@ -200,7 +200,7 @@ The input buffer's HD3 has a null near full scale and rises steeply above
 it, which a cubic with a fifth-order term misses below full scale (Design
 failures, F41); the seventh-order term follows it within 1.8 dB from 0.4 to
 1.0 Vppd. At 0.2 Vppd, where both lie below -86 dBc, the model reads 3.3 dB
-above the transistors. The comp mirror set 20 % short or long moves both alike, and
+above the transistors (run E, in the curves above). The comp mirror set 20 % short or long moves both alike, and
 the fault with it short is caught by the model's SFDR row (design review
 table, R9).
 
