@@ -355,7 +355,7 @@ TITLES = {
     "core_hd3": "tha_core alone in track, HD3 at 0.8 Vppd",
     "step_first": "first held sample after a full-scale step",
     "loop_pm": "output buffer's common-mode loop, phase margin",
-    "pu_vce": "largest npn13G2 Vce over a supply ramp",
+    "vce_powerup": "largest npn13G2 Vce over a supply ramp",
     "pu_ic": "largest collector current an emitter over the ramp",
     "pu_settled": "reference line's move in the ramp run's last 10 ns",
     "model_hd3_half": "model against transistors, HD3 at 0.4 Vppd",
