@@ -104,13 +104,15 @@ def stimulus(netlist, header):
     b = os.path.join(ROOT, "benches")
     return [
         "beiholdstage vce: device rules over a clocked full-scale run",
+        "* the amplitude before the header, so that signoff sim --at amp=X sets it",
+        ".param amp=0.4",
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'cells', 'tha_top.spice')}",
         f".include {b}/adc_load.spice",
         f".include {b}/conditions.spice",
         f".include {b}/clock.spice",
-        ".param vcm={vdd-1.25} amp=0.4 fin={61e9/128}",
+        ".param vcm={vdd-1.25} fin={61e9/128}",
         "Vsp sp 0 dc {vcm} sin({vcm} {amp} {fin})",
         "Vsn sn 0 dc {vcm} sin({vcm} {-amp} {fin})",
         ".options method=gear reltol=1e-4 rshunt=1e12",
