@@ -6,7 +6,8 @@
 * stays under 0.15 V at slow_cold (design/gmid_table.csv), and the sinks'
 * counts are trimmed for the 13 % that drain-induced lowering adds at 0.8 V
 XMREF reference reference gnd gnd sg13_lv_nmos w=52u l=2u ng=4   ; 100 uA, line 0.337 V typ, 0.39 V slow_cold, 0.28 V fast_hot
-XMRC iref iref reference gnd sg13_lv_nmos w=13u l=2u ng=1   ; cascode level, one Vgs above the line
+XRRC shifted reference gnd rppd w=1u l=1.45u   ; 0.42 k: the feed's drain 42 mV above the line, inside the lv Vds floor at fast_hot
+XMRC iref iref shifted gnd sg13_lv_nmos w=26u l=4u ng=2   ; cascode level, one Vgs above
 
 * local lines
 * 160 pF of sink gates on the one 100 uA diode was a 135 ns line, which the
@@ -14,8 +15,8 @@ XMRC iref iref reference gnd sg13_lv_nmos w=13u l=2u ng=1   ; cascode level, one
 * failures, F36). Each group of sinks has its own diode at 25 uA a finger,
 * fed from a mirror of the reference: every line sits at the reference's
 * level with ten times the conductance for its gates.
-XMFD feed_bottom reference gnd gnd sg13_lv_nmos w=52u l=2u ng=4   ; 100 uA
-XMFDC feed_middle iref feed_bottom gnd sg13_lv_nmos w=13u l=2u ng=1   ; the feed's drain at the line, as XMREF's
+XMFD feed_bottom reference gnd gnd sg13_lv_nmos w=51.35u l=2u ng=4   ; 100 uA: 1.25 % narrower for the lowering that its 42 mV higher drain adds
+XMFDC feed_middle iref feed_bottom gnd sg13_lv_nmos w=26u l=4u ng=2   ; the feed's drain at the shifted level
 XMFDT mirror_cascode tap_feed feed_middle gnd sg13_lv_nmos w=13u l=2u ng=1   ; takes half of the supply's swing
 XMPD mirror mirror vcc vcc sg13_lv_pmos w=52u l=2u ng=4    ; Vsg 0.6 to 0.7 V
 XMPDC mirror_cascode mirror_cascode mirror vcc sg13_lv_pmos w=52u l=1u ng=4
