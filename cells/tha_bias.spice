@@ -31,6 +31,14 @@ XCTA vcc tap_feed cap_cmim w=26u l=26u        ; 1 pF
 XCTB tap_feed tap_cascode cap_cmim w=46.9u l=46.9u   ; 3.3 pF
 XCTC tap_cascode gnd cap_cmim w=30.6u l=30.6u   ; 1.4 pF
 
+* start links
+* a path from the reference to each line before the mirror runs, and for the
+* operating-point solver; no current flows once the lines have settled
+XRLM reference main_line gnd rppd w=0.5u l=38.8u   ; 20 k
+XRLS reference switch_line gnd rppd w=0.5u l=38.8u
+XRLC reference clock_line gnd rppd w=0.5u l=38.8u
+XRLO reference output_line gnd rppd w=0.5u l=38.8u
+
 * tail line
 XMPMT main_top mirror vcc vcc sg13_lv_pmos w=156u l=2u ng=12   ; 300 uA
 XMPMC main_middle mirror_cascode main_top vcc sg13_lv_pmos w=156u l=1u ng=12
