@@ -10,20 +10,23 @@ XRRC shifted reference gnd rppd w=1u l=1.45u   ; 0.42 k: the feed's drain 42 mV 
 XMRC iref iref shifted gnd sg13_lv_nmos w=26u l=4u ng=2   ; cascode level, one Vgs above
 
 * local lines
-* 160 pF of sink gates on the one 100 uA diode was a 135 ns line, which the
+* one 100 uA diode under 160 pF of sink gates was a 135 ns line, which the
 * sinks' gate-drain charge lifted 36 to 50 mV over a supply ramp (Design
-* failures, F36). Each group of sinks has its own diode at 25 uA a finger,
-* fed from a mirror of the reference: every line sits at the reference's
-* level with ten times the conductance for its gates.
+* failures, F36); each group of sinks has its own diode at 25 uA a finger, fed
+* from a mirror of the reference, so it sits at the reference's level with
+* ten times the conductance for its gates
+* feed
 XMFD feed_bottom reference gnd gnd sg13_lv_nmos w=51.35u l=2u ng=4   ; 100 uA: 1.25 % narrower for the lowering that its 42 mV higher drain adds
 XMFDC feed_middle iref feed_bottom gnd sg13_lv_nmos w=26u l=4u ng=2   ; the feed's drain at the shifted level
 XMFDT mirror_cascode tap_feed feed_middle gnd sg13_lv_nmos w=13u l=2u ng=1   ; takes half of the supply's swing
+* pmos mirror
+* the top devices' drains sit one Vsg below vcc, as the diode's, so each ratio
+* is exact; the lower cascodes, on a tap of vcc, take the supply's swing
 XMPD mirror mirror vcc vcc sg13_lv_pmos w=52u l=2u ng=4    ; Vsg 0.6 to 0.7 V
 XMPDC mirror_cascode mirror_cascode mirror vcc sg13_lv_pmos w=52u l=1u ng=4
-* the top devices' drains sit one Vsg below vcc, as the diode's, so every
-* ratio is exact; the lower cascodes, on a tap of vcc, take the supply's swing.
-* The taps carry the lower cascodes' gate charge while vcc ramps: the mims
-* in the resistors' ratio keep them at their share of vcc.
+* taps
+* the mims, in the resistors' ratio, hold the taps at their share of vcc
+* against the lower cascodes' gate charge while vcc ramps
 XRTA vcc tap_feed gnd rppd w=0.5u l=160.2u   ; 82.5 k: half of vcc, 20 uA
 XRTB tap_feed tap_cascode gnd rppd w=0.5u l=48u   ; 24.8 k: 0.35 of vcc
 XRTC tap_cascode gnd gnd rppd w=0.5u l=112.2u    ; 57.8 k
@@ -32,8 +35,8 @@ XCTB tap_feed tap_cascode cap_cmim w=46.9u l=46.9u   ; 3.3 pF
 XCTC tap_cascode gnd cap_cmim w=30.6u l=30.6u   ; 1.4 pF
 
 * start links
-* a path from the reference to each line before the mirror runs, and for the
-* operating-point solver; no current flows once the lines have settled
+* a path to each line before the mirror runs, which the operating point
+* needs; no current flows once the lines have settled
 XRLM reference main_line gnd rppd w=0.5u l=38.8u   ; 20 k
 XRLS reference switch_line gnd rppd w=0.5u l=38.8u
 XRLC reference clock_line gnd rppd w=0.5u l=38.8u
