@@ -30,11 +30,17 @@ def held(t, v, edges, start):
 
 
 def main():
-    d = wrdata.read_record(PROG, "step.dat", 4, "time, outp - outn, time, clkp - clkn")
-    t, v, clock = d[:, 0], d[:, 1], d[:, 3]
+    d = wrdata.read_record(PROG, "step.dat", 8, "time, outp - outn, time, clkp - clkn, time, hp - hn, time, rlp - rln")
+    t, v, clock, hold, load = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
     edges = track_edges(t, clock)
     runs = {name: held(t, v, edges, start) for name, start in STEPS}
     settled = {name: np.mean(x[SETTLED[0] - 1:]) for name, x in runs.items()}
+    # errors of the first held sample at the three levels
+    first = {}
+    for level, w in (("out", v), ("hold", hold), ("load", load)):
+        for name, start in STEPS:
+            x = held(t, w, edges, start)
+            first[level, name] = (x[0] - np.mean(x[SETTLED[0] - 1:]), np.mean(x[SETTLED[0] - 1:]))
     span = settled["up"] - settled["down"]
     if span < 0.4:
         fail(f"full-scale span {span:.4f} V: the steps did not reach the output")
@@ -48,6 +54,21 @@ def main():
     figures["first_lsb"] = max(figures["step_up_first_lsb"], figures["step_down_first_lsb"])
     figures["fourth_lsb"] = max(figures["step_up_fourth_lsb"], figures["step_down_fourth_lsb"])
     figures["span_v"] = span
+    # split as in Design failures, F35, in mV
+    def gain(a, b):
+        return (first[a, "up"][1] - first[a, "down"][1]) / (first[b, "up"][1] - first[b, "down"][1])
+    outbuf_gain = gain("out", "hold")
+    follower_gain = gain("hold", "load")
+    for name, _ in STEPS:
+        load_error = first["load", name][0]
+        followers = first["hold", name][0] - follower_gain * load_error
+        outbuf = first["out", name][0] - outbuf_gain * first["hold", name][0]
+        figures[f"step_{name}_load_mv"] = 1e3 * load_error
+        figures[f"step_{name}_followers_mv"] = 1e3 * followers
+        figures[f"step_{name}_hold_at_out_mv"] = 1e3 * outbuf_gain * first["hold", name][0]
+        figures[f"step_{name}_outbuf_mv"] = 1e3 * outbuf
+        figures[f"step_{name}_out_mv"] = 1e3 * first["out", name][0]
+    figures["outbuf_gain"] = outbuf_gain
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
