@@ -28,6 +28,7 @@ let vout = v(outp)-v(outn)
 let vclk = v(clkp)-v(clkn)
 let vhold = v(xdut.hp)-v(xdut.hn)
 let vload = v(xdut.xcore.rlp)-v(xdut.xcore.rln)
-wrdata step.dat vout vclk vhold vload
+wrdata step.dat vout vclk
+wrdata step_split.dat vhold vload
 .endc
 .end

@@ -30,8 +30,12 @@ def held(t, v, edges, start):
 
 
 def main():
-    d = wrdata.read_record(PROG, "step.dat", 8, "time, outp - outn, time, clkp - clkn, time, hp - hn, time, rlp - rln")
-    t, v, clock, hold, load = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+    d = wrdata.read_record(PROG, "step.dat", 4, "time, outp - outn, time, clkp - clkn")
+    t, v, clock = d[:, 0], d[:, 1], d[:, 3]
+    split = wrdata.read_record(PROG, "step_split.dat", 4, "time, hp - hn, time, rlp - rln")
+    if split.shape[0] != d.shape[0] or not np.allclose(split[:, 0], t):
+        fail("step_split.dat: its time column differs from step.dat's")
+    hold, load = split[:, 1], split[:, 3]
     edges = track_edges(t, clock)
     runs = {name: held(t, v, edges, start) for name, start in STEPS}
     settled = {name: np.mean(x[SETTLED[0] - 1:]) for name, x in runs.items()}
