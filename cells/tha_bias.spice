@@ -5,96 +5,34 @@
 * is a finger count; 25 uA a finger (1.92 uA/um) is the densest whose vdsat
 * stays under 0.15 V at slow_cold (design/gmid_table.csv), and the sinks'
 * counts are trimmed for the 13 % that drain-induced lowering adds at 0.8 V
-XMREF reference reference gnd gnd sg13_lv_nmos w=52u l=2u ng=4   ; 100 uA, line 0.337 V typ, 0.39 V slow_cold, 0.28 V fast_hot
-XRRC shifted reference gnd rppd w=1u l=1.45u   ; 0.42 k: the feed's drain 42 mV above the line, inside the lv Vds floor at fast_hot
-XMRC iref iref shifted gnd sg13_lv_nmos w=26u l=4u ng=2   ; cascode level, one Vgs above
-
-* local lines
-* one 100 uA diode under 160 pF of sink gates was a 135 ns line, which the
-* sinks' gate-drain charge lifted 36 to 50 mV over a supply ramp (Design
-* failures, F36); each group of sinks has its own diode at 25 uA a finger, fed
-* from a mirror of the reference, so it sits at the reference's level with
-* ten times the conductance for its gates
-* feed
-XMFD feed_bottom reference gnd gnd sg13_lv_nmos w=51.35u l=2u ng=4   ; 100 uA: 1.25 % narrower for the lowering that its 42 mV higher drain adds
-XMFDC feed_middle iref feed_bottom gnd sg13_lv_nmos w=26u l=4u ng=2   ; the feed's drain at the shifted level
-XMFDT mirror_cascode tap_feed feed_middle gnd sg13_lv_nmos w=13u l=2u ng=1   ; takes half of the supply's swing
-* pmos mirror
-* the top devices' drains sit one Vsg below vcc, as the diode's, so each ratio
-* is exact; the lower cascodes, on a tap of vcc, take the supply's swing
-XMPD mirror mirror vcc vcc sg13_lv_pmos w=52u l=2u ng=4    ; Vsg 0.6 to 0.7 V
-XMPDC mirror_cascode mirror_cascode mirror vcc sg13_lv_pmos w=52u l=1u ng=4
-* taps
-* the mims, in the resistors' ratio, hold the taps at their share of vcc
-* against the lower cascodes' gate charge while vcc ramps
-XRTA vcc tap_feed gnd rppd w=0.5u l=160.2u   ; 82.5 k: half of vcc, 20 uA
-XRTB tap_feed tap_cascode gnd rppd w=0.5u l=48u   ; 24.8 k: 0.35 of vcc
-XRTC tap_cascode gnd gnd rppd w=0.5u l=112.2u    ; 57.8 k
-XCTA vcc tap_feed cap_cmim w=26u l=26u        ; 1 pF
-XCTB tap_feed tap_cascode cap_cmim w=46.9u l=46.9u   ; 3.3 pF
-XCTC tap_cascode gnd cap_cmim w=30.6u l=30.6u   ; 1.4 pF
-
-* start links
-* a path to each line before the mirror runs, which the operating point
-* needs; no current flows once the lines have settled
-XRLM reference main_line gnd rppd w=0.5u l=38.8u   ; 20 k
-XRLS reference switch_line gnd rppd w=0.5u l=38.8u
-XRLC reference clock_line gnd rppd w=0.5u l=38.8u
-XRLO reference output_line gnd rppd w=0.5u l=38.8u
-
-* tail line
-XMPMT main_top mirror vcc vcc sg13_lv_pmos w=156u l=2u ng=12   ; 300 uA
-XMPMC main_middle mirror_cascode main_top vcc sg13_lv_pmos w=156u l=1u ng=12
-XMPML main_feed tap_cascode main_middle vcc sg13_lv_pmos w=78u l=0.5u ng=6   ; 50 uA a finger: little gate on the tap
-XRPM main_feed main_line gnd rppd w=1u l=7.4u   ; 2 k: 0.6 V, the lower cascode's Vsd 0.3 to 1.5 V over the corners
-XMDM main_line main_line gnd gnd sg13_lv_nmos w=156u l=2u ng=12
-
-* switch line
-XMPST switch_top mirror vcc vcc sg13_lv_pmos w=91u l=2u ng=7   ; 175 uA
-XMPSC switch_middle mirror_cascode switch_top vcc sg13_lv_pmos w=91u l=1u ng=7
-XMPSL switch_feed tap_cascode switch_middle vcc sg13_lv_pmos w=52u l=0.5u ng=4
-XRPS switch_feed switch_line gnd rppd w=1u l=12.7u   ; 3.43 k
-XMDS switch_line switch_line gnd gnd sg13_lv_nmos w=91u l=2u ng=7
-* the mim is a short return at the diode for the switched tails' kicks
-XCREF switch_line gnd cap_cmim w=36u l=36u    ; 2 pF
-
-* clock line
-XMPCT clock_top mirror vcc vcc sg13_lv_pmos w=104u l=2u ng=8   ; 200 uA
-XMPCC clock_middle mirror_cascode clock_top vcc sg13_lv_pmos w=104u l=1u ng=8
-XMPCL clock_feed tap_cascode clock_middle vcc sg13_lv_pmos w=52u l=0.5u ng=4
-XRPC clock_feed clock_line gnd rppd w=1u l=11.1u   ; 3 k
-XMDC clock_line clock_line gnd gnd sg13_lv_nmos w=104u l=2u ng=8
-
-* output line
-XMPOT output_top mirror vcc vcc sg13_lv_pmos w=169u l=2u ng=13   ; 325 uA
-XMPOC output_middle mirror_cascode output_top vcc sg13_lv_pmos w=169u l=1u ng=13
-XMPOL output_feed tap_cascode output_middle vcc sg13_lv_pmos w=91u l=0.5u ng=7
-XRPO output_feed output_line gnd rppd w=1u l=6.85u   ; 1.85 k
-XMDO output_line output_line gnd gnd sg13_lv_nmos w=169u l=2u ng=13
+XMREF iref iref gnd gnd sg13_lv_nmos w=52u l=2u ng=4   ; 100 uA, line 0.337 V typ, 0.39 V slow_cold, 0.28 V fast_hot
+* the sinks' gates put 160 pF on the line; the mim is a short return at the
+* diode for the switched tails' kicks
+XCREF iref gnd cap_cmim w=36u l=36u    ; 2 pF
 
 * tail sinks
 * i_main has no room for a cascode (its port falls to 0.31 V at slow_cold):
 * 1.35 mS of output conductance, which no lv nmos improves at any length
-XMMAIN i_main main_line gnd gnd sg13_lv_nmos w=2730u l=2u ng=210   ; 6.0 mA at 0.80 V
+XMMAIN i_main iref gnd gnd sg13_lv_nmos w=2730u l=2u ng=210   ; 6.0 mA at 0.80 V
 * i_comp at the full-scale null of the input buffer's large-signal sweep
-XMCOMP i_comp main_line gnd gnd sg13_lv_nmos w=455u l=2u ng=35     ; 1.04 mA at 0.99 V
-XMSWP i_swp switch_line gnd gnd sg13_lv_nmos w=858u l=2u ng=66  ; 1.95 mA at 0.94 V: QF's 1.53 mA and the bypass's 0.42 mA; its 0.45 pF drain soaks up the steering kick
-XMSWN i_swn switch_line gnd gnd sg13_lv_nmos w=858u l=2u ng=66
-XMOB i_ob output_line gnd gnd sg13_lv_nmos w=1339u l=2u ng=103   ; 3.0 mA at 0.90 V, 0.35 to 1.46 V over the corners
+XMCOMP i_comp iref gnd gnd sg13_lv_nmos w=455u l=2u ng=35     ; 1.04 mA at 0.99 V
+XMSWP i_swp iref gnd gnd sg13_lv_nmos w=858u l=2u ng=66  ; 1.95 mA at 0.94 V: QF's 1.53 mA and the bypass's 0.42 mA; its 0.45 pF drain soaks up the steering kick
+XMSWN i_swn iref gnd gnd sg13_lv_nmos w=858u l=2u ng=66
+XMOB i_ob iref gnd gnd sg13_lv_nmos w=1339u l=2u ng=103   ; 3.0 mA at 0.90 V, 0.35 to 1.46 V over the corners
 
 * clock pair's sink
 * ports above the lv drain window get a dense cascode on vcnl, so the bottom
 * device keeps about 0.45 V and the cascode and an rppd take the rest
-XMCK ck_s clock_line gnd gnd sg13_lv_nmos w=754u l=2u ng=58       ; 1.5 mA, port about 1.85 V typ
+XMCK ck_s iref gnd gnd sg13_lv_nmos w=754u l=2u ng=58       ; 1.5 mA, port about 1.85 V typ
 XMCKC ck_c vcnl ck_s gnd sg13_lv_nmos w=80u l=0.5u ng=8     ; 20 uA/um, Vds about 1.05 V typ
 XRCK i_ck ck_c gnd rppd w=4u l=3.06u   ; 233 ohm: 0.35 V
 * output sinks
 * the port is the output itself, 1.20 V at slow_cold to 2.03 V at fast_hot,
 * wider than one lv window, so the cascodes' gate line vcno follows the
 * output level and the bottom device's drain with it (Design failures, F12)
-XMOFP ofp_s output_line gnd gnd sg13_lv_nmos w=1014u l=2u ng=78    ; 2.2 mA
+XMOFP ofp_s iref gnd gnd sg13_lv_nmos w=1014u l=2u ng=78    ; 2.2 mA
 XMOFPC i_ofp vcno ofp_s gnd sg13_lv_nmos w=100u l=0.5u ng=10   ; each device's Vds 0.47 to 1.22 V over the corners
-XMOFN ofn_s output_line gnd gnd sg13_lv_nmos w=1014u l=2u ng=78
+XMOFN ofn_s iref gnd gnd sg13_lv_nmos w=1014u l=2u ng=78
 XMOFNC i_ofn vcno ofn_s gnd sg13_lv_nmos w=100u l=0.5u ng=10
 * output level less 0.15 V
 * two diodes give VCC - 2 Vbe, as the outputs are, and the divider takes 0.84
@@ -107,10 +45,10 @@ XRO2 vcno gnd gnd rppd w=0.5u l=27.27u ; 14.1 k
 XCO vcno gnd cap_cmim w=26u l=26u      ; 1 pF against the outputs' kicks through Cgd
 
 * clock-line sinks
-XMCKT ckt_s clock_line gnd gnd sg13_lv_nmos w=598u l=2u ng=46     ; 1.2 mA
+XMCKT ckt_s iref gnd gnd sg13_lv_nmos w=598u l=2u ng=46     ; 1.2 mA
 XMCKTC ckt_c vcnl ckt_s gnd sg13_lv_nmos w=60u l=0.5u ng=6 ad=11.4p pd=62.3u as=14.4p ps=82.9u   ; vdsat 0.23 V, three shared drains as drawn
 XRCKT i_ckt ckt_c gnd rppd w=4u l=3.28u   ; 230 ohm: the port may swing 1.0 to 2.3 V
-XMCKH ckh_s clock_line gnd gnd sg13_lv_nmos w=598u l=2u ng=46
+XMCKH ckh_s iref gnd gnd sg13_lv_nmos w=598u l=2u ng=46
 XMCKHC ckh_c vcnl ckh_s gnd sg13_lv_nmos w=60u l=0.5u ng=6 ad=11.4p pd=62.3u as=14.4p ps=82.9u
 XRCKH i_ckh ckh_c gnd rppd w=4u l=3.28u
 
@@ -126,13 +64,13 @@ XRNLB nl_s gnd gnd rppd w=0.5u l=19.42u    ; 10 k
 * their cascodes in hold (Design failures, F17)
 XRVC vcc vcas gnd rppd w=2u l=6.89u    ; 0.93 k: 25 uA of base current moves vcas 25 mV
 XRVCS vcas vc_d gnd rppd w=0.5u l=13.48u   ; 6.99 k: mirror drain 0.5 V at 2.97 V to 1.2 V at 3.63 V
-XMVC vc_d reference gnd gnd sg13_lv_nmos w=143u l=2u ng=11      ; 315 uA
+XMVC vc_d iref gnd gnd sg13_lv_nmos w=143u l=2u ng=11      ; 315 uA
 XCVC vcas vcc cap_cmim w=45u l=45u     ; 3 pF against base-current steps
 
 * vcas_h, VCC - 0.74 V (Design failures, F18)
 XRVH vcc vcas_h gnd rppd w=1u l=7.42u  ; 2.0 k: 10 uA of base current moves vcas_h 20 mV
 XRVHS vcas_h vh_d gnd rppd w=0.5u l=8.83u  ; 4.73 k: mirror drain about 0.8 V typ
-XMVH vh_d reference gnd gnd sg13_lv_nmos w=169u l=2u ng=13      ; 372 uA
+XMVH vh_d iref gnd gnd sg13_lv_nmos w=169u l=2u ng=13      ; 372 uA
 XCVH vcas_h vcc cap_cmim w=45u l=45u
 
 .ends tha_bias
