@@ -625,3 +625,160 @@ Not design failures, but each stopped a row from giving a figure (first
 - Fix: both on the record's own time: -15 degrees, so a positive ratio of
   -61.2 dB (2814a16). The model's HD3 moved by 0.04 dB at full scale and
   0.01 dB at 0.4 Vppd (signoff sim model at typ on 801d116 and 2814a16).
+
+## F43. Power-up: the bleed lifts the collectors of a pair that is off
+
+- Seen: over the powerup bench's 100 ns supply ramp the main pair's
+  emitters reached 1.913 V of Vce at typ (signoff sim powerup on 49c5418)
+  and 1.972 V at slow_cold (CI's run of 2814a16), against 1.6 V.
+- Cause: the 783 ohm bleed resistors ran from vcc to the pair's collectors.
+  While the driver's common mode, VCC - 1.25 V, is too low to turn the pair
+  on, the main sink drags the emitters to ground and the bleed pulls the
+  collectors toward vcc. A bleed proportional to its own side's current
+  divides the RL drop and the signal by the same factor and buys nothing;
+  one slaved to a replica of the tail follows the reference line, not the
+  pair (design review, Q1).
+- Attempts (signoff sim powerup and hd3 on the branch's commits):
+  1. A pmos switch in triode from vcc onto the two resistors, its gate from
+     a comparator on the main sink's drain: at the operating points of four
+     corners its Vsd came to 0.21 to 0.34 V against the 0.3 V floor and its
+     Vsg to 1.63 V at fast_cold. Dropped before a bench.
+  2. A saturated pmos mirror feeding both resistors, 480 ohm each, no
+     cascode on the steering pair: 1.993 V at typ and 2.115 V at
+     slow_cold on the schematic. The steering pair's on side saw the whole
+     supply while off (2.11 V), and at 1.6 to 1.8 V of supply the threshold,
+     a share of vcc, is near zero, so the pair leaked into a mirror of gain
+     250 and the line lifted floating collectors (1.755 V).
+  3. The steering pair's on side cascoded a Vbe under vcc, its off side
+     doubled, a 150 k pull-up on the mirror's gate and a 200 k pull-down on
+     the line (9278827): the main pair at most 1.180 V over the ramp and
+     both static sweeps at all five corners, but hd3 -63.87 dBc at typ and
+     -54.62 dBc at slow_hot (-67.3 and -56.0 before). The bleed resistors
+     load the cascodes' emitters, whose Vbe is logarithmic in their current,
+     so the current lost into them carries a cubic term that grows as they
+     fall; in series across the two collectors they load the difference by
+     960 ohm against 1566 ohm before.
+  4. 560 ohm resistors on a 66-finger mirror, 1.22 mA a side at typ
+     (1.08 mA at slow_cold, 1.49 mA at fast_cold), off until the main
+     sink's drain passes a threshold near 0.2 V, where the sink carries its
+     whole current and each side of the pair more than its bleed (branch
+     bleed, dd9e84e, on the bias of 49c5418): the main pair at most 1.174 V
+     over the ramp and the sweeps at every corner, hd3 -65.9 dBc at typ and
+     -55.7 dBc at slow_hot, core_hd3 -79.7 dBc at fast_hot on the drawn
+     core, vcb_min -0.184 V at fast_cold. Its bleed's share of the
+     hold-node noise went from 1.37 % to 1.88 % at typ on the extracted
+     core, the snr estimate from 51.02 to 50.95 dB. With the pair's planted
+     fault (the plain 783 ohm to vcc, in the schematic and the drawing) the
+     powerup bench gave 1.913 V at typ, caught.
+- Open: with the local reference lines of F45 beside it, the operating
+  point fails at typ in the hd3, power, track_bw and snr decks ("Transient
+  op failed", trouble first at a main pair device; signoff sim on a merge of
+  the two branches). Scratch operating points of the snr deck at typ
+  located it in the mirror's drive of the bleed line: an ideal 2.4 mA into
+  the line converges with the steering pair in place, the mirror itself
+  does not, and neither a lower mirror gain, a pull-up of the steering
+  cascode, gmin 1e-11, rshunt 1e9 in the tran decks, nor nodesets on the
+  line and the pair's collectors made every deck converge. The mend works
+  alone but not with the lines, so it is not in the cells; vce_powerup stays
+  on the pending list. A source whose current falls as the collectors rise
+  (a resistor-like top), or a per-side source drawn in the core, is the
+  next mend to try.
+
+## F44. The memory row: the output buffer's term follows its sinks
+
+- Seen: step_first 1.499 LSB at fast_cold, 0.905 at slow_cold and 0.623 at
+  slow_hot on 49c5418 (signoff sim step at each corner, with the bench's
+  split of fd56bf7). In mV at the output, up step: the hold nodes' part
+  +0.854, +0.051 and +0.224, the output buffer's own +0.324, -0.662 and
+  +0.226. 0.5 LSB is about 0.36 mV, so fast_cold needs the output buffer's
+  term between -1.14 and -0.46 mV and slow_cold between -0.39 and +0.33 mV:
+  it must be lower at fast_cold than at slow_cold, and it is 0.99 mV higher.
+- Cause: a scratch bench of the output buffer alone, fed ideal held steps,
+  gives its term within 0.05 mV of the whole circuit's; with self-heating
+  switched off by device group the output pair gives +0.42 mV at fast_cold
+  and -0.21 mV at slow_cold, the followers -0.06 and -0.40 mV. Both follow
+  the sinks' currents: the pair's mean collector current is 1.315 mA at
+  slow_cold and 1.552 mA at fast_cold, since XMOB's drain moves from 0.57 to
+  1.11 V against about 0.6 mS of output conductance, and the followers' sinks
+  carry 2.02 and 2.41 mA. With those sinks as ideal constant sources
+  (locating only) the term came to -0.28 mV at fast_cold and -0.06 mV at
+  slow_cold. A change inside tha_outbuf moves the balance point but not its
+  slope against the sinks' current.
+- Attempts (signoff sim step at each corner, on scratch copies of fd56bf7):
+  1. RX 694 ohm: 1.191 LSB at fast_cold, 1.205 at slow_cold, 0.336 at
+     slow_hot, 0.058 at fast_hot and 0.507 at typ.
+  2. The followers at half the density, two Nx=10 a side, RX 640 ohm:
+     1.353, 0.778 and 0.545 LSB at fast_cold, slow_cold and slow_hot; the
+     core's followers term rose 0.03 to 0.05 mV.
+  3. As 2 with RRAIL 220 ohm, so the rail's clamp conducts at every corner,
+     and RX 615 ohm: 1.318, 0.666 and 0.569 LSB.
+- Locating runs with behavioural sinks (not attempts): each output sink as
+  1.616 times the rail less the output level over a 5.1 um rppd, and XMOB as
+  1.89 times the pair's mean Vce over the same rppd, flatten the output
+  buffer's term to -0.56 to -0.64 mV over the five corners; with RX 780 ohm
+  step_first is then 0.579 LSB at fast_cold and 0.468 at slow_cold. The rest
+  of the cold spread is the hold nodes' part, which the core's sinks set:
+  with those as ideal constants too, both cold corners close (0.377 and
+  0.388 LSB) and slow_hot and fast_hot open (0.652 and 0.543 LSB).
+
+- Attempt 4 (dbdcdba, on a merge with the bleed of F43 and the local lines
+  of F45; signoff sim step at each corner): the output sinks and XMOB on a
+  line from a replica of the followers' Vce across 3.12 k of rppd, each
+  sink with a source rppd of 0.15 V, vcno a plain 0.41 divider of vcc so
+  the bottom devices' drains move less, RX 694 ohm: 0.885 LSB at fast_cold,
+  0.903 at slow_cold and 0.244 at slow_hot (1.266 and 1.309 LSB at the two
+  cold corners on the same merge before it), but the operating point failed
+  at typ and hd3 at slow_hot fell to -55.32 dBc. Reverted. The sinks'
+  current still differs by about 1.09 between the cold corners (the
+  replica's own pmos pair and the drains' effect), and the step deck's
+  operating point at typ failed for each of three single changes (RX's
+  length, the vcno divider, the source resistors), each converging at
+  supplies from 3.25 to 3.35 V but not at 3.30 V, with the npn13G2 model's
+  temperature limiting function reporting NaN (scratch operating points).
+
+## F45. Power-up: local reference lines
+
+- Seen: over the 100 ns supply ramp a clock follower carried 4.01 mA an
+  emitter at typ (signoff sim powerup on 49c5418) and 4.30 mA at fast_cold
+  (CI's run of 2814a16), against 3.5 mA, and Q_t and the output followers
+  passed 1.6 V (1.665 and 1.62 V at typ). Cause as F36: one 100 uA diode
+  held 160 pF of sink gates, whose gate-drain charge lifted the line while
+  the supply rose.
+- The mend tried (branch lines, 18f3e97): the 100 uA diode holds only its
+  feed and the vcas and vcas_h mirrors. The sinks sit on four local lines
+  (the tails, the switched tails, the clock sinks, the output sinks), each
+  with its own diode at 25 uA a finger, 300, 175, 200 and 325 uA, fed from
+  a cascoded pmos mirror of the reference whose lower cascodes sit on a tap
+  of vcc; 20 k start links from the reference to each line give the
+  operating point a path. Every sink is within -0.14 % to +0.58 % of its
+  old current at the five corners (a DC run with the drains at 0.8 V);
+  power 82.62 mW at typ.
+- Attempts (signoff sim powerup on the branch's commits, every corner):
+  1. The local lines with a plain tap for the lower cascodes: pu_ic 2.52 mA
+     at typ, but the lower cascodes reached 2.04 to 2.06 V of Vds while the
+     tap relaxed, and the static sweep's operating point failed at
+     fast_cold.
+  2. The taps held by mims in the dividers' ratio (8d9c64e): pu_ic 1.89 to
+     2.32 mA, no lv device past its limit; the feed's drain at 0.32 V at
+     fast_cold, so it was raised 42 mV on a 0.42 k drop (82a8316).
+  3. As 2 with the start links (18f3e97): pu_ic 1.69 to 2.27 mA, no lv
+     device past 2.0 V of Vds or 1.65 V of Vgs, and no npn13G2 past 1.6 V
+     but the input pair's, at the five corners; hd3 -66.86 dBc at typ
+     against -67.33.
+  4. The feed, the mirror's diode and its cascodes at 200 uA, for a faster
+     mirror (1b1c0bf, reverted): every line inside 1 mV over the run's last
+     10 ns, 0.15 to 0.79 mV, but the step deck's operating point failed at
+     typ and the output buffer's Q6 reached 1.613 V in the ramp at typ, where
+     attempt 3 had 1.575 V.
+- Open: in a whole sign-off run of the lines with every other cell as in
+  49c5418 (make test on a clean clone of 5adf5ea, stopped once it was seen),
+  the operating point failed in seven of the fifty mismatch samples at typ
+  (droop sample 12, feedthrough samples 2, 4, 6, 8, 11 and 19), a knife
+  edge at typ as in F43 and F44. A check that cannot run fails, so the
+  lines are not in the cells and pu_ic stays on the pending list. Measured
+  on every line rather than the reference alone (the powerup bench of
+  5adf5ea), the lines also still move 1.2 to 6.6 mV over the run's last
+  10 ns with attempt 3: the pmos mirror's 15 pF of gates relax with about
+  35 ns after the ramp. With the supply swept up from 0 V the
+  output buffer's Q6 reaches 1.68 to 1.70 V at the cold corners, a term of
+  its own (figures of the branch lines2 with the bleed of F43 in place).
