@@ -2,9 +2,10 @@ Design review table
 ===================
 
 Each finding of the design review (round one, R1 to R10; phase two, P1 to
-P5), each case of the second review (S1 to S3) and each finding of the third
-round (T1 to T5) has one line: the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it. Severity is high
+P5; phase three, Q1 to Q5), each case of the second review (S1 to S3) and
+each finding of the third round (T1 to T5) has one line: the failing case,
+its severity, the fix or the reason for none, and the test or run that
+covers it. Severity is high
 where a limit or a device rule fails, medium where a margin or a figure is
 wrong, and low where only the records are. Figures come from CI's run of
 commit 2814a16 in a clean clone, whose circuits are those of ae4c90b and
@@ -172,6 +173,49 @@ each mend's attempts.
      - low
      - nets named by their ports; no strap left in any cell
      - LVS of the drawn core; the cells hold no 0 V source
+   * - Q1
+     - a bleed slaved to a replica of the tail repeats the power-up fault
+     - high
+     - a bleed mirror that turns on once the main sink's drain passes about
+       0.2 V (F43): the main pair at most 1.174 V over the ramp and the
+       sweeps at every corner on its own branch, but with the local lines
+       the operating point fails at typ, so it is not in the cells
+     - powerup bench, its static sweeps run up from 0 V at either input
+       peak, every device outside a limit printed; row vce_powerup, pending
+       (see T1); the planted fault of the plain bleed waits for the mend
+   * - Q2
+     - a held swing near 0.8 Vppd reopens P1 and P2 beyond any split
+     - high
+     - none yet: the noise work grows the held swing only as far as P1 and
+       P2 allow; open until it is done
+     - vce bench at fast_cold and slow_cold on each noise attempt, printing
+       Q_t, Q_h, Q_hc and the input pair with its cascode
+   * - Q3
+     - the output buffer cannot run at gain 1 with 0.8 Vppd at its input
+     - high
+     - none yet: the output buffer keeps its gain near 2; open until the
+       noise work is done
+     - hd3 at slow_hot and typ, vce (ob_vcb_min, vce_rule) at the cold
+       corners on each noise attempt
+   * - Q4
+     - the noise table and the levers' yield were misstated
+     - medium
+     - the plan's table corrected; design/noise_budget.py is the noise
+       work's, open until it is done
+     - design/noise_budget.csv at typ and fast_hot with each lever's
+       simulated effect; snr at five corners on each attempt
+   * - Q5
+     - the memory lever tracked a corner that does not change where the
+       row fails
+     - high
+     - none built: three attempts inside tha_outbuf (F44) moved the balance
+       but not its slope against the sinks' current; behavioural sinks from
+       a replica of the followers' and the pair's Vce flatten the output
+       buffer's term, and the rest of the cold spread is the hold nodes',
+       which the core's sinks set
+     - step bench at five corners printing the split of F35 (the RL node's,
+       the followers' and the output buffer's terms); row step_first,
+       pending (see T2)
 
 Crossed corners
 ---------------
