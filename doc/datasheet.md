@@ -71,6 +71,22 @@ a clock period. Figures hold at five corners:
 | fast_hot | ff | 3.63 V | 85 C | bcs, bcs, bcs |
 | fast_cold | ff | 3.63 V | -20 C | wcs, wcs, wcs |
 
+## Absolute maximum ratings
+
+Beyond these the process's own limits are passed: 1.6 V of npn13G2 Vce,
+3.5 mA of collector current an emitter, 1.0 V of reverse Veb, 2.0 V of
+sg13_lv Vds and 1.65 V of its Vgs. Each rating names the run that shows
+it, on the circuits of 49c5418, every device probed over a clocked run.
+
+| rating | value | what sets it | run |
+|---|---|---|---|
+| differential input at the pins | 1.0 Vppd | at 1.2 Vppd the output pair reaches 1.623 V of Vce at fast_cold and 1.614 V at slow_cold; at 1.0 Vppd the largest Vce is 1.540 V (fast_cold) | `signoff sim signoff/beiholdstage.toml vce --at amp=0.5` and `--at amp=0.6`, five corners |
+| steady supply VCC | 4.0 V | the sinks take the excess: the largest sg13_lv Vds is 1.802 V at fast_hot, the largest Vce 1.479 V (fast_cold) | `signoff sim signoff/beiholdstage.toml vce --corner fast_cold,fast_hot --at vdd=4.0` |
+| supply ramp | none shown | over a 100 ns ramp the input pair passes 1.6 V of Vce while it is off (1.972 V at slow_cold), and the output followers and the clock followers while the reference line is lifted (vce_powerup and pu_ic, unmet) | `signoff sim signoff/beiholdstage.toml powerup`, five corners |
+
+The slow corners were not run at 4.0 V, since every device figure that
+grows with the supply peaks at the fast ones.
+
 ## Electrical characteristics
 
 The figures come from four runs. Run A is CI's `signoff run
