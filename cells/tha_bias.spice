@@ -1,4 +1,4 @@
-.subckt tha_bias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob i_ofp i_ofn
+.subckt tha_bias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob i_ofp i_ofn bleed
 
 * reference
 * every mirror device is a whole number of 13 um x 2 um fingers, so each ratio
@@ -72,5 +72,39 @@ XRVH vcc vcas_h gnd rppd w=1u l=7.42u  ; 2.0 k: 10 uA of base current moves vcas
 XRVHS vcas_h vh_d gnd rppd w=0.5u l=8.83u  ; 4.73 k: mirror drain about 0.8 V typ
 XMVH vh_d iref gnd gnd sg13_lv_nmos w=169u l=2u ng=13      ; 372 uA
 XCVH vcas_h vcc cap_cmim w=45u l=45u
+
+* bleed supply
+* the input pair's bleed, 1.4 mA a side, flows only once the main sink's
+* drain passes the threshold, about 0.2 V, where the sink carries its whole
+* current and each side of the pair more than its bleed; below it the
+* mirror is off and only the cascodes hold the pair's collectors (finding Q1)
+XRSENSE vcc sense gnd rppd w=0.5u l=110u     ; 57 k: 30 uA, 0.5 % of the main sink
+XQSENSE sense sense i_main gnd npn13G2 Nx=1  ; i_main + Vbe
+XRLIMIT vcc limit gnd rppd w=0.5u l=177u     ; 91 k: 25 uA
+XQLIMIT limit limit foot gnd npn13G2 Nx=1    ; threshold + Vbe
+XRFOOT foot gnd gnd rppd w=0.5u l=17.3u      ; 8.8 k: 0.22 V, a fixed share of vcc - Vbe
+* steering pair
+* its tail sits at the main sink's drain, inside the sinks' drain window;
+* the off side's collector on sense keeps it under a Vbe, and sense must
+* carry more than the tail or the pair latches off. The doubled off side
+* holds the pair off while the threshold, a share of vcc, is small
+XQON turn sense tail gnd npn13G2 Nx=1
+XQOFF1 sense limit tail gnd npn13G2 Nx=1
+XQOFF2 sense limit tail gnd npn13G2 Nx=1
+XMTAIL tail iref gnd gnd sg13_lv_nmos w=6.5u l=2u ng=1  ; 12 uA, 22 uA with the line lifted
+* cascode of the on side, its base a Vbe under vcc, so that neither device
+* sees the whole supply while the mirror is off
+XQTURN gate high turn gnd npn13G2 Nx=1
+XQHIGH vcc vcc high gnd npn13G2 Nx=1
+XRHIGH high gnd gnd rppd w=0.5u l=196u       ; 100 k: 25 uA
+* bleed mirror
+* one source for both sides, so its noise reaches RL as common mode; the
+* gate's pull-up takes the first 4 uA, so a steering pair that is nearly off
+* leaves the mirror off, and the line's pull-down keeps an idle mirror from
+* lifting the collectors of a pair that is off
+XRGATE vcc gate gnd rppd w=0.5u l=295u       ; 150 k
+XMMIRROR gate gate vcc vcc sg13_lv_pmos w=2u l=0.5u ng=1    ; 8 uA
+XMBLEED bleed gate vcc vcc sg13_lv_pmos w=760u l=0.5u ng=76   ; 2.8 mA, Vsd 0.35 to 0.6 V
+XRPULL bleed gnd gnd rppd w=0.5u l=393u      ; 200 k: 14 uA
 
 .ends tha_bias

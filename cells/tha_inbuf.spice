@@ -1,4 +1,4 @@
-.subckt tha_inbuf vcc gnd inp inn vcas i_main i_comp rlp rln
+.subckt tha_inbuf vcc gnd inp inn vcas i_main i_comp rlp rln bleed
 * termination
 XRt1 inp ctap gnd rppd w=8u l=1.28u    ; 50.3 ohm
 XRt2 ctap inn gnd rppd w=8u l=1.28u
@@ -76,11 +76,14 @@ XQ3n6 rlp vcas c1n gnd npn13G2 Nx=1
 XQ3n7 rlp vcas c1n gnd npn13G2 Nx=1
 XQ3n8 rlp vcas c1n gnd npn13G2 Nx=1
 * bleed
-* 1.4 mA of the pairs' current comes from vcc, not through RL: with the
-* followers' bypass current the RL node sits 0.08 V higher, in hold too;
-* it loads a 13 ohm node, under 2 % of the signal
-XRbleedp vcc c1p gnd rppd w=4u l=11.78u ; 783 ohm
-XRbleedn vcc c1n gnd rppd w=4u l=11.78u
+* 1.4 mA of the pairs' current comes from tha_bias's bleed mirror, not
+* through RL: with the followers' bypass current the RL node sits 0.08 V
+* higher, in hold too. The mirror is off until the main sink saturates, so
+* nothing lifts the collectors of a pair that carries less than its bleed.
+* Fed from one source, each resistor loads its 13 ohm node as it would from
+* a supply, under 3 % of the signal
+XRbleedp bleed c1p gnd rppd w=4u l=7.20u ; 480 ohm: 0.68 V leaves the mirror 0.37 V at fast_hot
+XRbleedn bleed c1n gnd rppd w=4u l=7.20u
 * loads
 XRLp vcc rlp gnd rppd w=8u l=2.29u     ; 83 ohm: gain into the hold node 0.45
 XRLn vcc rln gnd rppd w=8u l=2.29u

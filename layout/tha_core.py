@@ -10,7 +10,7 @@ RM = (4.0, 1.60)       # main pair degeneration rppd
 RC = (2.0, 3.10)       # comp pair degeneration rppd
 RL = (8.0, 2.29)       # load rppd
 RB = (2.0, 1.25)       # follower base rppd
-RBLEED = (4.0, 11.78)  # bleed rppd into each cascode emitter
+RBLEED = (4.0, 7.20)   # bleed rppd into each cascode emitter
 RBYPASS = (1.0, 7.2)   # bypass rppd across Q_h
 RS = (4.0, 2.0)        # damping rsil
 CH = 11.5              # hold capacitor unit, square
@@ -378,7 +378,7 @@ loads = merge(segments("rl", -width / 2, y_loads, load_w, RL[1], load_names[:hal
               segments("rb", x_base, y_loads, base_w, RB[1], base_names),
               segments("rl", x_load, y_loads, load_w, RL[1], load_names[half:]))
 y = y_loads + max(RL[1], RB[1]) + 0.83
-y_hold = channel("rtop", y, [(3.0, "vcc"), (1.5, "bp"), (1.5, "bn")])
+y_hold = channel("rtop", y, [(1.8, "vcc"), (0.8, "bleed"), (1.5, "bp"), (1.5, "bn")])
 for name, down, up in (("lp", "rlp", "vcc"), ("ln", "rln", "vcc"),
                        ("bp", "rlp", "bp"), ("bn", "rln", "bn")):
     w = load_w if name[0] == "l" else base_w
@@ -401,7 +401,7 @@ for name, net in (("gp", "c1p"), ("gn", "c1n")):
     for x, bottom, top_head in bleeds[name]:
         vias = clear(x + 0.02, x + bleed_w - 0.02, [(q + 0.05, q + 1.175) for q in pair_x])
         stub("m1", "pk", net, x + 0.02, x + bleed_w - 0.02, bottom[1], vias)
-        stub("m1", "rtop", "vcc", x + 0.02, x + bleed_w - 0.02, top_head[0])
+        stub("m1", "rtop", "bleed", x + 0.02, x + bleed_w - 0.02, top_head[0])
 
 # centre column
 # the two sides' verticals apart, the comp emitters' innermost
@@ -565,10 +565,10 @@ for sign in (-1, 1):
     box("m5", sign * (x_spine - 0.5), CT / 2, sign * (x_spine + 0.5), y_units_low)
 port("m5", "gnd", 0.0, CT / 2)
 
-# tails and cascode bias to the edge
+# tails, cascode bias and bleed line to the edge
 x_vcas = x_bleed + half * (bleed_w + 1.0) + 1.5
 for name, net, x in (("tail", "i_main", -x_spine - 2.0), ("tail", "i_comp", x_spine + 2.0),
-                     ("kmid", "vcas", -x_vcas)):
+                     ("kmid", "vcas", -x_vcas), ("rtop", "bleed", -x_vcas)):
     reach(name, net, x, 0)
     port("m3", net, x - 0.5 if x > 0 else x + 0.5, sum(LANE[(name, net)][:2]) / 2)
 

@@ -58,9 +58,10 @@ def ramp(netlist, header):
 
 
 def static(netlist, header, sign):
-    # the slow limit: the supply swept down from vdd in static track with the
-    # input at one full-scale peak; a static hold has no level (finding R5), so
-    # hold phases are the ramp run's
+    # the slow limit: the supply swept up from 0 V in static track with the
+    # input at one full-scale peak, so each point starts from the state below
+    # it, as a slow start would (finding Q1); a static hold has no level
+    # (finding R5), so hold phases are the ramp run's
     return head(netlist, header) + [
         "V1 vcc 0 {vdd}",
         f"Bsp sp 0 v = max(v(vcc) - 1.25 {sign} 0.4, 0)",
@@ -91,7 +92,7 @@ def main():
     cases = [("ramp", ramp(netlist, header), f"tran 5p {stop:.4g} 0 5p")]
     for sign in ("+", "-"):
         cases.append((f"static_track_{'pos' if sign == '+' else 'neg'}",
-                      static(netlist, header, sign), f"dc V1 {vdd} 0 -0.02"))
+                      static(netlist, header, sign), f"dc V1 0 {vdd} {float(vdd) / 150:.6g}"))
     worst = {}
     for name, lines, analysis in cases:
         body = probes(devices, analysis)
