@@ -11,10 +11,10 @@ Rsp sp inpa 50
 Rsn sn inna 50
 Rhp hsp inpb 50
 Rhn hsn innb 50
-Xba 0 ck_ta ck_ha vcasa vcas_ha i_maina i_compa i_swpa i_swna core_track_bias
-Xbb 0 ck_tb ck_hb vcasb vcas_hb i_mainb i_compb i_swpb i_swnb core_track_bias
-Xa vcc 0 inpa inna ck_ta ck_ha vcasa vcas_ha i_maina i_compa i_swpa i_swna hpa hna tha_core
-Xb vcc 0 inpb innb ck_tb ck_hb vcasb vcas_hb i_mainb i_compb i_swpb i_swnb hpb hnb tha_core
+Xba 0 ck_ta ck_ha vcasa vcas_ha i_maina i_compa i_swpa i_swna bleeda core_track_bias
+Xbb 0 ck_tb ck_hb vcasb vcas_hb i_mainb i_compb i_swpb i_swnb bleedb core_track_bias
+Xa vcc 0 inpa inna ck_ta ck_ha vcasa vcas_ha i_maina i_compa i_swpa i_swna hpa hna bleeda tha_core
+Xb vcc 0 inpb innb ck_tb ck_hb vcasb vcas_hb i_mainb i_compb i_swpb i_swnb hpb hnb bleedb tha_core
 * output buffer's input and wire
 Cpa hpa 0 30f
 Cna hna 0 30f

@@ -104,7 +104,7 @@ XRHIGH high gnd gnd rppd w=0.5u l=196u       ; 100 k: 25 uA
 * lifting the collectors of a pair that is off
 XRGATE vcc gate gnd rppd w=0.5u l=295u       ; 150 k
 XMMIRROR gate gate vcc vcc sg13_lv_pmos w=2u l=0.5u ng=1    ; 8 uA
-XMBLEED bleed gate vcc vcc sg13_lv_pmos w=760u l=0.5u ng=76   ; 2.8 mA, Vsd 0.35 to 0.6 V
+XMBLEED bleed gate vcc vcc sg13_lv_pmos w=760u l=0.5u ng=76   ; 2.8 mA, Vsd 0.34 to 0.57 V
 XRPULL bleed gnd gnd rppd w=0.5u l=393u      ; 200 k: 14 uA
 
 .ends tha_bias

@@ -82,7 +82,7 @@ XQ3n8 rlp vcas c1n gnd npn13G2 Nx=1
 * nothing lifts the collectors of a pair that carries less than its bleed.
 * Fed from one source, each resistor loads its 13 ohm node as it would from
 * a supply, under 3 % of the signal
-XRbleedp bleed c1p gnd rppd w=4u l=7.20u ; 480 ohm: 0.68 V leaves the mirror 0.37 V at fast_hot
+XRbleedp bleed c1p gnd rppd w=4u l=7.20u ; 480 ohm: 0.68 V leaves the mirror 0.34 V at fast_hot
 XRbleedn bleed c1n gnd rppd w=4u l=7.20u
 * loads
 XRLp vcc rlp gnd rppd w=8u l=2.29u     ; 83 ohm: gain into the hold node 0.45
