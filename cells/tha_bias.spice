@@ -74,7 +74,7 @@ XMVH vh_d iref gnd gnd sg13_lv_nmos w=169u l=2u ng=13      ; 372 uA
 XCVH vcas_h vcc cap_cmim w=45u l=45u
 
 * bleed supply
-* the input pair's bleed, 1.4 mA a side, flows only once the main sink's
+* the input pair's bleed, 1.2 mA a side, flows only once the main sink's
 * drain passes the threshold, about 0.2 V, where the sink carries its whole
 * current and each side of the pair more than its bleed; below it the
 * mirror is off and only the cascodes hold the pair's collectors (finding Q1)
@@ -104,7 +104,7 @@ XRHIGH high gnd gnd rppd w=0.5u l=196u       ; 100 k: 25 uA
 * lifting the collectors of a pair that is off
 XRGATE vcc gate gnd rppd w=0.5u l=295u       ; 150 k
 XMMIRROR gate gate vcc vcc sg13_lv_pmos w=2u l=0.5u ng=1    ; 8 uA
-XMBLEED bleed gate vcc vcc sg13_lv_pmos w=760u l=0.5u ng=76   ; 2.8 mA, Vsd 0.34 to 0.57 V
+XMBLEED bleed gate vcc vcc sg13_lv_pmos w=660u l=0.5u ng=66   ; 2.4 mA, Vsd 0.34 to 0.57 V
 XRPULL bleed gnd gnd rppd w=0.5u l=393u      ; 200 k: 14 uA
 
 .ends tha_bias

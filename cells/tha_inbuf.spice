@@ -76,14 +76,15 @@ XQ3n6 rlp vcas c1n gnd npn13G2 Nx=1
 XQ3n7 rlp vcas c1n gnd npn13G2 Nx=1
 XQ3n8 rlp vcas c1n gnd npn13G2 Nx=1
 * bleed
-* 1.4 mA of the pairs' current comes from tha_bias's bleed mirror, not
-* through RL: with the followers' bypass current the RL node sits 0.08 V
-* higher, in hold too. The mirror is off until the main sink saturates, so
-* nothing lifts the collectors of a pair that carries less than its bleed.
-* Fed from one source, each resistor loads its 13 ohm node as it would from
-* a supply, under 3 % of the signal
-XRbleedp bleed c1p gnd rppd w=4u l=7.20u ; 480 ohm: 0.68 V leaves the mirror 0.34 V at fast_hot
-XRbleedn bleed c1n gnd rppd w=4u l=7.20u
+* 1.2 mA of the pairs' current comes from tha_bias's bleed mirror, not
+* through RL: with the followers' bypass current the RL node sits about
+* 0.07 V higher, in hold too. The mirror is off until the main sink
+* saturates, so nothing lifts the collectors of a pair that carries less
+* than its bleed. Fed from one source, each resistor loads its 13 ohm node
+* as it would from a supply, 2 % of the signal; the cascode's Vbe makes that
+* share cubic, so a smaller resistor costs hd3 (480 ohm, 2 dB at typ)
+XRbleedp bleed c1p gnd rppd w=4u l=8.40u ; 560 ohm: 0.71 V leaves the mirror 0.34 V at fast_hot
+XRbleedn bleed c1n gnd rppd w=4u l=8.40u
 * loads
 XRLp vcc rlp gnd rppd w=8u l=2.29u     ; 83 ohm: gain into the hold node 0.45
 XRLn vcc rln gnd rppd w=8u l=2.29u
