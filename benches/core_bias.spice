@@ -8,5 +8,5 @@ Im i_main gnd 6.06m
 Ic i_comp gnd 1.044m
 Isp i_swp gnd 1.949m
 Isn i_swn gnd 1.949m
-Vbleed bleed gnd {vdd-0.46}
+Vbleed bleed gnd {vdd-0.44}
 .ends core_track_bias
