@@ -91,7 +91,7 @@ XRFOOT foot gnd gnd rppd w=0.5u l=17.3u      ; 8.8 k: 0.22 V, a fixed share of v
 XQON turn sense tail gnd npn13G2 Nx=1
 XQOFF1 sense limit tail gnd npn13G2 Nx=1
 XQOFF2 sense limit tail gnd npn13G2 Nx=1
-XMTAIL tail iref gnd gnd sg13_lv_nmos w=6.5u l=2u ng=1  ; 12 uA, 22 uA with the line lifted
+XMTAIL tail iref gnd gnd sg13_lv_nmos w=6.5u l=2u ng=1  ; 12 uA, under sense's 30 uA with the line lifted 1.8 times
 * cascode of the on side, its base a Vbe under vcc, so that neither device
 * sees the whole supply while the mirror is off
 XQTURN gate high turn gnd npn13G2 Nx=1
