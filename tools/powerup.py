@@ -17,6 +17,8 @@ VGS_LIMIT = 1.65
 VEB_LIMIT = 1.0
 # 100 ns, faster than a regulator brings a supply up
 RAMP = 100e-9
+# every line a sink's gate sits on
+LINES = ["reference", "main_line", "switch_line", "clock_line", "output_line"]
 
 
 def head(netlist, header):
@@ -83,12 +85,14 @@ def main():
         fail("SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_VDD must be set (run it as a sign-off command bench)")
     devices = devices_of(netlist)
     stop = RAMP + 60e-9
-    settle = [
-        f"meas tran line_end find v(iref) at={stop:.4g}",
-        f"meas tran line_before find v(iref) at={stop - 10e-9:.4g}",
-        "let drift_mv = 1000*abs(line_end - line_before)",
-        'echo "LINE_DRIFT_MV $&drift_mv"',
-    ]
+    settle = []
+    for line in LINES:
+        settle += [
+            f"meas tran {line}_end find v(xdut.xbias.{line}) at={stop:.4g}",
+            f"meas tran {line}_before find v(xdut.xbias.{line}) at={stop - 10e-9:.4g}",
+            f"let {line}_mv = 1000*abs({line}_end - {line}_before)",
+            f'echo "LINE_DRIFT_MV {line} $&{line}_mv"',
+        ]
     cases = [("ramp", ramp(netlist, header), f"tran 5p {stop:.4g} 0 5p")]
     for sign in ("+", "-"):
         cases.append((f"static_track_{'pos' if sign == '+' else 'neg'}",
@@ -110,9 +114,13 @@ def main():
                     if better:
                         old[1][i], old[2][i] = val, name
     log = open(os.path.join(run, "powerup_ramp.log")).read()
-    drift = [line.split()[1] for line in log.splitlines() if line.startswith("LINE_DRIFT_MV")]
-    if len(drift) != 1:
-        fail("the ramp run printed no reference-line drift")
+    drift = {}
+    for row in log.splitlines():
+        w = row.split()
+        if len(w) == 3 and w[0] == "LINE_DRIFT_MV" and w[1] in LINES:
+            drift[w[1]] = float(w[2])
+    if sorted(drift) != sorted(LINES):
+        fail("the ramp run printed no drift for " + ", ".join(x for x in LINES if x not in drift))
     npn_rows = [(k, v[1]) for k, v in worst.items() if v[0] == "npn"]
     lv_rows = [(k, v[1]) for k, v in worst.items() if v[0] == "lv"]
     case = {k: v[2] for k, v in worst.items()}
@@ -138,9 +146,11 @@ def main():
             if bad:
                 outside.append(f"  outside a limit: {k} {what} {x[i]:.4f} ({rule}, {case[k][i]})")
     report(figs, outside)
-    # the reference line, the slowest node: over 1 mV in the last 10 ns means
-    # the run ended before the circuit came up
-    print(f"pu_line_drift_mv = {float(drift[0]):.4f}")
+    # the slowest line: over 1 mV in the last 10 ns means the run ended
+    # before the circuit came up
+    slowest = max(LINES, key=lambda x: drift[x])
+    print(f"pu_line_drift_mv = {drift[slowest]:.4f}")
+    print(f"  set by {slowest}")
     return 0
 
 
