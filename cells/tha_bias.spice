@@ -16,16 +16,14 @@ XMRC iref iref shifted gnd sg13_lv_nmos w=26u l=4u ng=2   ; cascode level, one V
 * from a mirror of the reference, so it sits at the reference's level with
 * ten times the conductance for its gates
 * feed
-XMFD feed_bottom reference gnd gnd sg13_lv_nmos w=102.7u l=2u ng=8   ; 200 uA: 1.25 % narrower for the lowering that its 42 mV higher drain adds
-XMFDC feed_middle iref feed_bottom gnd sg13_lv_nmos w=52u l=4u ng=4   ; the feed's drain at the shifted level
-XMFDT mirror_cascode tap_feed feed_middle gnd sg13_lv_nmos w=26u l=2u ng=2   ; takes half of the supply's swing
+XMFD feed_bottom reference gnd gnd sg13_lv_nmos w=51.35u l=2u ng=4   ; 100 uA: 1.25 % narrower for the lowering that its 42 mV higher drain adds
+XMFDC feed_middle iref feed_bottom gnd sg13_lv_nmos w=26u l=4u ng=2   ; the feed's drain at the shifted level
+XMFDT mirror_cascode tap_feed feed_middle gnd sg13_lv_nmos w=13u l=2u ng=1   ; takes half of the supply's swing
 * pmos mirror
-* 200 uA in the diode brings the 48 fingers' gates back after a supply
-* ramp within 60 ns; 150 uA is too slow at hot and 300 uA overshoots
 * the top devices' drains sit one Vsg below vcc, as the diode's, so each ratio
 * is exact; the lower cascodes, on a tap of vcc, take the supply's swing
-XMPD mirror mirror vcc vcc sg13_lv_pmos w=104u l=2u ng=8    ; Vsg 0.6 to 0.7 V
-XMPDC mirror_cascode mirror_cascode mirror vcc sg13_lv_pmos w=104u l=1u ng=8
+XMPD mirror mirror vcc vcc sg13_lv_pmos w=52u l=2u ng=4    ; Vsg 0.6 to 0.7 V
+XMPDC mirror_cascode mirror_cascode mirror vcc sg13_lv_pmos w=52u l=1u ng=4
 * taps
 * the mims, in the resistors' ratio, hold the taps at their share of vcc
 * against the lower cascodes' gate charge while vcc ramps
