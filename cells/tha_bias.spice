@@ -1,4 +1,4 @@
-.subckt tha_bias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob i_ofp i_ofn bleed rail middle
+.subckt tha_bias vcc gnd iref vcas vcas_h i_main i_comp i_swp i_swn i_ck i_ckt i_ckh i_ob i_ofp i_ofn bleed
 
 * reference
 * every mirror device is a whole number of 13 um x 2 um fingers, so each ratio
@@ -80,11 +80,7 @@ XMMAIN i_main main_line gnd gnd sg13_lv_nmos w=2730u l=2u ng=210   ; 6.0 mA at 0
 XMCOMP i_comp main_line gnd gnd sg13_lv_nmos w=455u l=2u ng=35     ; 1.04 mA at 0.99 V
 XMSWP i_swp switch_line gnd gnd sg13_lv_nmos w=858u l=2u ng=66  ; 1.95 mA at 0.94 V: QF's 1.53 mA and the bypass's 0.42 mA; its 0.45 pF drain soaks up the steering kick
 XMSWN i_swn switch_line gnd gnd sg13_lv_nmos w=858u l=2u ng=66
-* the output pair's sink is on the replica line below, with the output
-* sinks; its drain moves 0.55 to 1.44 V over the corners and has no room
-* for a cascode, so a source resistor takes two thirds of the drain's pull
-XMOB i_ob replica_line ob_s gnd sg13_lv_nmos w=1339u l=2u ng=103   ; 3.2 mA typ, 2.9 slow_cold to 3.5 fast_hot
-XROB ob_s gnd gnd rppd w=20u l=3.5u   ; 48 ohm: 0.15 V, Vds 0.37 V at slow_cold
+XMOB i_ob output_line gnd gnd sg13_lv_nmos w=1339u l=2u ng=103   ; 3.0 mA at 0.90 V, 0.35 to 1.46 V over the corners
 
 * clock pair's sink
 * ports above the lv drain window get a dense cascode on vcnl, so the bottom
@@ -93,37 +89,21 @@ XMCK ck_s clock_line gnd gnd sg13_lv_nmos w=754u l=2u ng=58       ; 1.5 mA, port
 XMCKC ck_c vcnl ck_s gnd sg13_lv_nmos w=80u l=0.5u ng=8     ; 20 uA/um, Vds about 1.05 V typ
 XRCK i_ck ck_c gnd rppd w=4u l=3.06u   ; 233 ohm: 0.35 V
 * output sinks
-* the port is the output itself, 1.20 V at slow_cold to 2.05 V at fast_hot,
-* wider than one lv window, so a cascode on vcno takes the rest (Design
-* failures, F12)
-XMOFP ofp_s replica_line ofp_r gnd sg13_lv_nmos w=1014u l=2u ng=78    ; 2.35 mA typ, 2.2 slow_cold to 2.55 fast_hot
-XROFP ofp_r gnd gnd rppd w=20u l=4.69u   ; 64 ohm: 0.15 V, Vds 0.43 to 0.77 V
-XMOFPC i_ofp vcno ofp_s gnd sg13_lv_nmos w=100u l=0.5u ng=10   ; Vds 0.60 to 1.13 V
-XMOFN ofn_s replica_line ofn_r gnd sg13_lv_nmos w=1014u l=2u ng=78
-XROFN ofn_r gnd gnd rppd w=20u l=4.69u
+* the port is the output itself, 1.20 V at slow_cold to 2.03 V at fast_hot,
+* wider than one lv window, so the cascodes' gate line vcno follows the
+* output level and the bottom device's drain with it (Design failures, F12)
+XMOFP ofp_s output_line gnd gnd sg13_lv_nmos w=1014u l=2u ng=78    ; 2.2 mA
+XMOFPC i_ofp vcno ofp_s gnd sg13_lv_nmos w=100u l=0.5u ng=10   ; each device's Vds 0.47 to 1.22 V over the corners
+XMOFN ofn_s output_line gnd gnd sg13_lv_nmos w=1014u l=2u ng=78
 XMOFNC i_ofn vcno ofn_s gnd sg13_lv_nmos w=100u l=0.5u ng=10
-* replica line
-* the followers' Vce, rail less the outputs' mean, across an rppd of RX's
-* width sets the line, so each sink's current over its follower's Vce holds
-* across the corners and RX balances the heat (finding Q5); the small pmos,
-* on a fixed current from a follower at the outputs' mean, holds the large
-* one's source there. Its current is not a copy of the large one's: that
-* positive loop left the operating point without a solution at typ
-XRREP rail replica_top gnd rppd w=2u l=23.765u   ; 3.12 k, 4.5 RX: 0.29 mA at 0.98 V
-XMRT replica_feed replica_gate replica_top replica_top sg13_lv_pmos w=104u l=1u ng=8
-XMRM replica_gate replica_gate middle middle sg13_lv_pmos w=26u l=1u ng=2   ; a quarter, at 75 to 95 uA
-XMRS replica_sink output_line gnd gnd sg13_lv_nmos w=39u l=2u ng=3   ; 80 uA
-XRRS replica_gate replica_sink gnd rppd w=0.5u l=3.6u   ; 2 k: 0.16 V off the mirror's Vds at fast_hot
-XRRD replica_feed replica_line gnd rppd w=1u l=3.1u   ; 0.87 k: 0.26 V, the large pmos's Vsd 0.37 to 1.34 V
-XMRD replica_line replica_line replica_r gnd sg13_lv_nmos w=130u l=2u ng=10   ; 30 uA a finger, as the sinks
-XRRDS replica_r gnd gnd rppd w=2u l=3.61u   ; 0.5 k: each sink's source resistor is 5 k over its fingers
-* cascode gate line vcno
-* a share of vcc, not the output level, holds the bottom devices' drains
-* within 0.35 V over the corners, where they were 0.47 to 1.22 V: their
-* drain-induced lowering had the sinks 19 % higher at fast_cold than at
-* slow_cold. The cascodes' Vds stays inside 0.3 to 1.5 V over the swing
-XRO1 vcc vcno gnd rppd w=0.5u l=93.4u   ; 47.6 k: 0.41 of vcc, 40 uA
-XRO2 vcno gnd gnd rppd w=0.5u l=64.8u   ; 33.0 k
+* output level less 0.15 V
+* two diodes give VCC - 2 Vbe, as the outputs are, and the divider takes 0.84
+* of it; the top resistor bounds the diodes' current from the solver's first
+* guess (Design failures, F14)
+XRO1 vcc o1 gnd rppd w=0.5u l=5.39u    ; 2.9 k
+XQO1 o1 o1 o2 gnd npn13G2 Nx=1         ; 0.1 mA
+XQO2 o2 o2 vcno gnd npn13G2 Nx=1
+XRO2 vcno gnd gnd rppd w=0.5u l=27.27u ; 14.1 k
 XCO vcno gnd cap_cmim w=26u l=26u      ; 1 pF against the outputs' kicks through Cgd
 
 * clock-line sinks

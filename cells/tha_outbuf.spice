@@ -1,4 +1,4 @@
-.subckt tha_outbuf vcc gnd hp hn outp outn i_ob rail middle
+.subckt tha_outbuf vcc gnd hp hn outp outn i_ob
 * degenerated pair
 XQ1 c1 hp e1 gnd npn13G2 Nx=8          ; 0.18 mA an emitter: Vbe 25 mV under three emitters, for the cold window
 XQ2 c2 hn e2 gnd npn13G2 Nx=8          ; one device a side, the least collector capacitance
@@ -38,12 +38,10 @@ XQR2 vcc vcc rail gnd npn13G2 Nx=10
 XCR rail vcc cap_cmim w=36.51u l=36.51u   ; 2 pF: the sampler's current peaks
 XQF1 rail c2 outp gnd npn13G2 Nx=10    ; 2.2 mA on ten emitters: little heat an emitter
 XQF2 rail c1 outn gnd npn13G2 Nx=10
-* a follower on the collectors' mean gives the outputs' mean to the sinks' replica
-XQFR rail s middle gnd npn13G2 Nx=1     ; about 0.1 mA: 3 mV at s through RA1 and RA2
 * outputs
 * a follower heats as its output falls; the resistor between the outputs
 * raises its current as its Vce falls, so its power and Vbe stay put
-XRX outp outn gnd rppd w=2u l=5.1u     ; 694 ohm: with the sampler, about 2 Vce over the sink current
+XRX outp outn gnd rppd w=2u l=5.765u   ; 780 ohm: with the sampler, about 2 Vce over the sink current
 XCOP outp gnd cap_cmim w=24.49u l=24.49u   ; 0.9 pF: takes the sampler gate's charge
 XCON outn gnd cap_cmim w=24.49u l=24.49u
 .ends tha_outbuf
