@@ -8,8 +8,8 @@ its severity, the fix or the reason for none, and the test or run that
 covers it. Severity is high
 where a limit or a device rule fails, medium where a margin or a figure is
 wrong, and low where only the records are. Figures come from CI's run of
-commit 2814a16 in a clean clone, whose circuits are those of ae4c90b and
-whose figures match CI's run of ae4c90b: run A is ``signoff run
+commit bc66772 in a clean clone, whose circuits are those of ae4c90b and
+whose figures match CI's runs of ae4c90b and 2814a16: run A is ``signoff run
 signoff/beiholdstage.toml`` (every row on the extracted core, the other
 blocks on their schematics, five corners, mismatch at typ) and run B is
 ``signoff run signoff/tha_core.toml`` (the drawn core alone). A figure that
@@ -149,13 +149,15 @@ each mend's attempts.
    * - T1
      - power-up takes devices past their limits
      - high
-     - none built: a mend needs a reference line that holds through the
-       ramp and a bleed that follows the pair's current (F36)
-     - powerup bench and rows pu_vce, pu_ic, pu_settled: Vce 1.972 V (slow_cold), 4.30 mA an emitter (fast_cold), the line 3.22 mV off at the end (fast_hot), pending
+     - none in the cells: a bleed mirror that turns on once the main sink
+       saturates (F43) and local reference lines (F45) were built and met
+       their parts alone, but each lost the operating point at typ in the
+       whole circuit
+     - powerup bench and rows vce_powerup, pu_ic, pu_settled: Vce 1.972 V (slow_cold), 4.30 mA an emitter (fast_cold), the line 3.22 mV off at the end (fast_hot), pending
    * - T2
      - memory between samples after a step
      - high
-     - as P4; the cold corners stay open (F35)
+     - as P4; the cold corners stay open (F35, F44)
      - row step_first: see P4
    * - T3
      - the output buffer's common-mode loop had no stability shown

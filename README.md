@@ -15,9 +15,11 @@ script, checked by the kit's DRC and LVS, and extracted; every row of the
 sign-off runs on the extracted core, and the other blocks on their
 schematics. A real-number SystemVerilog model under Verilator, fitted from
 the blocks' own runs, gives the HD3 and SFDR over input frequency and
-amplitude, and doc/datasheet.md is the datasheet. Two of the project's own
-rows (the memory after a step at the cold corners, and power-up) are not
-met; signoff/pending lists them with their figures.
+amplitude, and doc/datasheet.md is the datasheet. The locked power-up row
+(vce_powerup), the project's two other power-up rows and the memory after a
+step at the cold corners are not met; signoff/pending lists them with their
+figures, and doc/failures.md (F43 to F45) holds the mends that were tried
+and why none is in the cells.
 
 ## Block diagram
 
@@ -48,18 +50,18 @@ rail at the top](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the CI run of commit 2814a16 in a clean
+Every figure below comes from the CI run of commit bc66772 in a clean
 clone: `signoff run signoff/beiholdstage.toml` (run A: the whole circuit with
 the extracted core and the other blocks' schematics) and `signoff run
 signoff/tha_core.toml` (run B: the drawn core alone, extracted), at the five
 corners of the specification, with the mismatch rows at typ under fixed
-seeds. The circuits are those of ae4c90b, whose CI gave every other row's
-figure unchanged; later commits add the model and documents, not a circuit.
-That CI took 26 min 32 s on 8 cores, beside the datasheet's own runs. Run
+seeds. Its circuits are those of ae4c90b, whose CI gave the same figures;
+later commits add the model, benches and documents, not a circuit. That CI
+took 38 min 1 s on 8 cores. Run
 C is `make crossed` on the circuits of ae4c90b: the schematic at eight
 crossings of the specification's ranges, outside CI. Run D is the power row
 on the schematic, as the specification binds it (`make datasheet` on
-2814a16). doc/datasheet.md gives every row with its minimum, typical and
+830ebd8, whose circuits are bc66772's). doc/datasheet.md gives every row with its minimum, typical and
 maximum over the corners, and the model's curves. Margin is the distance from
 the worst figure to the limit.
 
@@ -74,6 +76,8 @@ the worst figure to the limit.
 | droop over 0.5 ns, full scale | at most 3 mV | 0.71 mV | 1.35 mV (slow_hot) | 1.65 mV | extracted core | A |
 | droop under mismatch, 30 samples | at most 3 mV | | 1.25 mV (typ) | 1.75 mV | extracted core | A |
 | largest npn13G2 Vce | at most 1.6 V | 1.399 V | 1.462 V (fast_cold) | 0.138 V | extracted core | A |
+| largest npn13G2 Vce over a 100 ns supply ramp and static sweeps from 0 V | at most 1.6 V | 1.913 V | 1.972 V (slow_cold) | unmet, pending | extracted core | A |
+| common-mode loop phase margin | at least 60 deg | 79.1 deg | 73.6 deg (fast_cold) | 13.6 deg | extracted core | A |
 | power | at most 100 mW at typ, on the schematic | 78.8 mW | | 21.2 mW | schematic (D); extracted core 78.8 mW (A) | D |
 | SNR estimate (stretch) | at least 58 dB | 51.0 dB | 49.7 dB (fast_hot) | unmet, pending | extracted core | A |
 | model agreement, HD3 at full scale | at most 3 dB at typ | 0.336 dB | | 2.7 dB | model and extracted core | A |
@@ -92,9 +96,7 @@ The project's own rows, all at the five corners of run A unless named:
 | lowest Vds of a conducting sg13_lv | at least 0.3 V | 0.445 V | 0.359 V (slow_hot) | 59 mV |
 | largest sg13_lv Vgs | at most 1.5 V | 0.728 V | 0.761 V (slow_hot) | 0.74 V |
 | core_hd3, the core alone in track (run B at typ, slow_cold and fast_hot) | at most -64 dBc | -93.7 dBc | -71.3 dBc (fast_hot) | 7.3 dB |
-| common-mode loop phase margin | at least 60 deg | 79.1 deg | 73.6 deg (fast_cold) | 13.6 deg |
 | first held sample after a full-scale step | at most 0.5 LSB | 0.17 LSB | 1.50 LSB (fast_cold) | unmet, pending |
-| Vce over a 100 ns supply ramp | at most 1.6 V | 1.913 V | 1.972 V (slow_cold) | unmet, pending |
 | Ic an emitter over the ramp | at most 3.5 mA | 4.01 mA | 4.30 mA (fast_cold) | unmet, pending |
 | reference line settled after the ramp | at most 1 mV | 2.83 mV | 3.22 mV (fast_hot) | unmet, pending |
 | model agreement, HD3 at 0.4 Vppd (typ) | at most 3 dB | 1.761 dB | | 1.2 dB |
@@ -110,6 +112,18 @@ vce bench (run A), and the comp pair's tail mirror 20 % short by the model's
 SFDR (52.6 dB, run A). At the eight crossed corners (run C) every row held; the
 closest were vcb_min -0.196 V, vce 1.474 V, track_bw 3.72 GHz, core_hd3
 -66.9 dBc (schematic) and droop 1.53 mV.
+
+Three mends for power-up and memory were built and simulated, and none is
+in the cells (doc/failures.md, F43 to F45). A bleed mirror that turns on
+once the main sink saturates kept the input pair at 1.174 V over the ramp
+and the sweeps at every corner on its own. Local reference lines, each with
+its own diode, met the ramp's collector current at every corner (1.69 to
+2.27 mA). Replica sinks for the output buffer brought the memory row to
+0.885 LSB at fast_cold and 0.903 LSB at slow_cold. Each lost the operating
+point at typ beside the others or in mismatch samples, and a bench that
+cannot run fails the sign-off. The step bench prints the first held
+sample's error split into the input buffer's, the followers' and the output
+buffer's terms, and the datasheet gives the absolute maximum ratings.
 
 ## What it needs
 

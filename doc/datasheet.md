@@ -90,7 +90,7 @@ grows with the supply peaks at the fast ones.
 ## Electrical characteristics
 
 The figures come from four runs. Run A is CI's `signoff run
-signoff/beiholdstage.toml` in a clean clone of commit 2814a16: every row at
+signoff/beiholdstage.toml` in a clean clone of commit bc66772: every row at
 the five corners on the extracted core and the other blocks' schematics,
 with the mismatch rows at typ under fixed seeds. Run B is the same CI's
 `signoff run signoff/tha_core.toml`, the drawn core alone. Run D is the
@@ -113,6 +113,8 @@ their attempts. The rows after the core area are the project's own.
 | droop over the 0.5 ns hold phase, full scale | at most 3 mV | 0.6411 | 0.7137 | 1.351 | slow_hot | extracted core | A |
 | droop under mismatch | at most 3 mV | 0.7451 | 30 samples, mean 0.8967 | 1.247 | sample 14 | extracted core | A |
 | largest npn13G2 Vce, clocked at full scale | at most 1.6 V | 1.349 | 1.399 | 1.462 | fast_cold | extracted core | A |
+| largest npn13G2 Vce over a supply ramp (unmet, pending) | at most 1.6 V | 1.835 | 1.913 | 1.972 | slow_cold | extracted core | A |
+| output buffer's common-mode loop, phase margin | at least 60 deg | 73.64 | 79.06 | 80.99 | fast_cold | extracted core | A |
 | power, clocked at full scale | at most 100 mW |  | 78.83 (schematic); 78.82 (extracted core) |  | typ | schematic | D; A |
 | model against transistors, HD3 at full scale | at most 3 dB |  | 0.336 |  | typ | model and extracted core | A; E |
 | HD3 at typ (stretch) | at most -60 dBc, stretch |  | -67.33 |  | typ | extracted core | A |
@@ -128,8 +130,6 @@ their attempts. The rows after the core area are the project's own.
 | largest sg13_lv Vgs | at most 1.5 V | 0.6901 | 0.728 | 0.7614 | slow_hot | extracted core | A |
 | tha_core alone in track, HD3 at 0.8 Vppd | at most -64 dBc | -93.71 | -93.71 | -71.27 | fast_hot | extracted core alone | A |
 | first held sample after a full-scale step (unmet, pending) | at most 0.5 LSB | 0.1735 | 0.1735 | 1.499 | fast_cold | extracted core | A |
-| output buffer's common-mode loop, phase margin | at least 60 deg | 73.64 | 79.06 | 80.99 | fast_cold | extracted core | A |
-| largest npn13G2 Vce over a supply ramp (unmet, pending) | at most 1.6 V | 1.835 | 1.913 | 1.972 | slow_cold | extracted core | A |
 | largest collector current an emitter over the ramp (unmet, pending) | at most 3.5 mA | 3.333 | 4.008 | 4.3 | fast_cold | extracted core | A |
 | reference line's move in the ramp run's last 10 ns (unmet, pending) | at most 1 mV | 2.429 | 2.83 | 3.224 | fast_hot | extracted core | A |
 | model against transistors, HD3 at 0.4 Vppd | at most 3 dB |  | 1.761 |  | typ | model and extracted core | A; E |
@@ -234,8 +234,8 @@ worst figures in run A and the design failure notes that hold its attempts.
 
 | row | best | worst | limit | attempts |
 |---|---|---|---|---|
-| first held sample after a full-scale step | 0.17 LSB (typ) | 1.50 LSB (fast_cold) | at most 0.5 LSB | F33 (three), F35: the output buffer's own term moves by about 1 mV between the two cold corners in opposite directions |
-| largest npn13G2 Vce over a supply ramp | 1.835 V (fast_hot) | 1.972 V (slow_cold) | at most 1.6 V | F36 (four): the reference line lifts every sink while the supply rises, and the bleed pulls the input pair's collectors up while the pair is off |
-| largest collector current an emitter over the ramp | 3.33 mA (slow_hot) | 4.30 mA (fast_cold) | at most 3.5 mA | F36: a clock follower while the reference line is lifted |
-| reference line's move in the ramp run's last 10 ns | 2.43 mV (slow_cold) | 3.22 mV (fast_hot) | at most 1 mV | F36: its 135 ns time constant outlasts the run |
+| first held sample after a full-scale step | 0.17 LSB (typ) | 1.50 LSB (fast_cold) | at most 0.5 LSB | F33 (three), F35, F44 (four): the output buffer's own term follows its sinks' current between the cold corners; replica sinks reached 0.885 and 0.903 LSB there but lost the operating point at typ |
+| largest npn13G2 Vce over a supply ramp | 1.835 V (fast_hot) | 1.972 V (slow_cold) | at most 1.6 V | F36 (four), F43 (four): the bleed pulls the input pair's collectors up while the pair is off; a bleed mirror held them at 1.174 V alone but lost the operating point at typ beside the local lines |
+| largest collector current an emitter over the ramp | 3.33 mA (slow_hot) | 4.30 mA (fast_cold) | at most 3.5 mA | F36, F45 (four): a clock follower while the reference line is lifted; local lines met it but lost the operating point in mismatch samples at typ |
+| reference line's move in the ramp run's last 10 ns | 2.43 mV (slow_cold) | 3.22 mV (fast_hot) | at most 1 mV | F36, F45: its 135 ns time constant outlasts the run |
 | SNR estimate (stretch) | 52.3 dB (slow_cold) | 49.7 dB (fast_hot) | at least 58 dB | the noise is RB's and the buffer's, about 12 times 2kT/Ch (design/hold_cap.py) |
