@@ -50,20 +50,20 @@ rail at the top](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the CI run of commit bc66772 in a clean
-clone: `signoff run signoff/beiholdstage.toml` (run A: the whole circuit with
-the extracted core and the other blocks' schematics) and `signoff run
+Every figure below comes from the CI run of commit bc66772 in a clean clone:
+`signoff run signoff/beiholdstage.toml` (run A: the whole circuit with the
+extracted core and the other blocks' schematics) and `signoff run
 signoff/tha_core.toml` (run B: the drawn core alone, extracted), at the five
 corners of the specification, with the mismatch rows at typ under fixed
 seeds. Its circuits are those of ae4c90b, whose CI gave the same figures;
 later commits add the model, benches and documents, not a circuit. That CI
-took 38 min 1 s on 8 cores. Run
-C is `make crossed` on the circuits of ae4c90b: the schematic at eight
-crossings of the specification's ranges, outside CI. Run D is the power row
-on the schematic, as the specification binds it (`make datasheet` on
-830ebd8, whose circuits are bc66772's). doc/datasheet.md gives every row with its minimum, typical and
-maximum over the corners, and the model's curves. Margin is the distance from
-the worst figure to the limit.
+took 38 min 1 s on 8 cores. Run C is `make crossed` on the circuits of
+ae4c90b: the schematic at eight crossings of the specification's ranges,
+outside CI. Run D is the power row on the schematic, as the specification
+binds it (`make datasheet` on 830ebd8, whose circuits are bc66772's).
+doc/datasheet.md gives every row with its minimum, typical and maximum over
+the corners, and the model's curves. Margin is the distance from the worst
+figure to the limit.
 
 | row | limit | typ | worst (corner) | margin | source | run |
 |---|---|---|---|---|---|---|
