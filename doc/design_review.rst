@@ -5,16 +5,15 @@ Each finding of the design review (round one, R1 to R10; phase two, P1 to
 P5; phase three, Q1 to Q5), each case of the second review (S1 to S3) and
 each finding of the third round (T1 to T5) has one line: the failing case,
 its severity, the fix or the reason for none, and the test or run that
-covers it. Severity is high
-where a limit or a device rule fails, medium where a margin or a figure is
-wrong, and low where only the records are. Figures come from CI's run of
-commit bc66772 in a clean clone, whose circuits are those of ae4c90b and
-whose figures match CI's runs of ae4c90b and 2814a16: run A is ``signoff run
-signoff/beiholdstage.toml`` (every row on the extracted core, the other
-blocks on their schematics, five corners, mismatch at typ) and run B is
-``signoff run signoff/tha_core.toml`` (the drawn core alone). A figure that
-names no run is from run A. The design failure notes (F1 and so on) hold
-each mend's attempts.
+covers it. Severity is high where a limit or a device rule fails, medium
+where a margin or a figure is wrong, and low where only the records are.
+Figures come from CI's run of commit bc66772 in a clean clone, whose
+circuits are those of ae4c90b and whose figures match CI's runs of ae4c90b
+and 2814a16: run A is ``signoff run signoff/beiholdstage.toml`` (every row
+on the extracted core, the other blocks on their schematics, five corners,
+mismatch at typ) and run B is ``signoff run signoff/tha_core.toml`` (the
+drawn core alone). A figure that names no run is from run A. The design
+failure notes (F1 and so on) hold each mend's attempts.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +175,10 @@ each mend's attempts.
      - nets named by their ports; no strap left in any cell
      - LVS of the drawn core; the cells hold no 0 V source
    * - Q1
-     - a bleed slaved to a replica of the tail repeats the power-up fault
+     - a bleed slaved to a replica of the tail repeats the power-up fault:
+       at 2.3 V of supply at slow_cold, input at a full-scale peak, the low
+       side carries 0.83 mA against a 1.4 mA bleed and the pair sees about
+       2.3 V
      - high
      - a bleed mirror that turns on once the main sink's drain passes about
        0.2 V (F43): the main pair at most 1.174 V over the ramp and the
@@ -186,21 +188,27 @@ each mend's attempts.
        peak, every device outside a limit printed; row vce_powerup, pending
        (see T1); the planted fault of the plain bleed waits for the mend
    * - Q2
-     - a held swing near 0.8 Vppd reopens P1 and P2 beyond any split
+     - a held swing near 0.8 Vppd reopens P1 and P2 beyond any split: at
+       0.40 Vpp a side P2's sums reach 1.81 and 1.82 V against 1.70 V at
+       fast_cold, P1 about -0.47 V against -0.40 V
      - high
      - none yet: the noise work grows the held swing only as far as P1 and
        P2 allow; open until it is done
      - vce bench at fast_cold and slow_cold on each noise attempt, printing
        Q_t, Q_h, Q_hc and the input pair with its cascode
    * - Q3
-     - the output buffer cannot run at gain 1 with 0.8 Vppd at its input
+     - the output buffer cannot run at gain 1 with 0.8 Vppd at its input:
+       its pair's Vce and Vcb windows sum to 1.68 to 1.76 V against 1.60 V,
+       and its cubic grows five times
      - high
      - none yet: the output buffer keeps its gain near 2; open until the
        noise work is done
      - hd3 at slow_hot and typ, vce (ob_vcb_min, vce_rule) at the cold
        corners on each noise attempt
    * - Q4
-     - the noise table and the levers' yield were misstated
+     - the noise table and the levers' yield were misstated: shares added
+       to 117 %, and the input stage alone caps the estimate near 56.9 dB at
+       typ whatever the swing
      - medium
      - the plan's table corrected; design/noise_budget.py is the noise
        work's, open until it is done
@@ -208,7 +216,9 @@ each mend's attempts.
        simulated effect; snr at five corners on each attempt
    * - Q5
      - the memory lever tracked a corner that does not change where the
-       row fails
+       row fails: the three failing corners all have rppd at wcs, and the
+       output buffer's term is -0.66, +0.22 and +0.31 mV at slow_cold,
+       slow_hot and fast_cold
      - high
      - none built: three attempts inside tha_outbuf (F44) moved the balance
        but not its slope against the sinks' current; behavioural sinks from
