@@ -37,14 +37,13 @@ def main():
         fail("step_split.dat: its time column differs from step.dat's")
     hold, load = split[:, 1], split[:, 3]
     edges = track_edges(t, clock)
-    runs = {name: held(t, v, edges, start) for name, start in STEPS}
-    settled = {name: np.mean(x[SETTLED[0] - 1:]) for name, x in runs.items()}
-    # errors of the first held sample at the three levels
-    first = {}
-    for level, w in (("out", v), ("hold", hold), ("load", load)):
-        for name, start in STEPS:
-            x = held(t, w, edges, start)
-            first[level, name] = (x[0] - np.mean(x[SETTLED[0] - 1:]), np.mean(x[SETTLED[0] - 1:]))
+    # held samples and settled values at the three levels
+    samples = {(level, name): held(t, w, edges, start)
+               for level, w in (("out", v), ("hold", hold), ("load", load)) for name, start in STEPS}
+    level_settled = {key: np.mean(x[SETTLED[0] - 1:]) for key, x in samples.items()}
+    first = {key: (x[0] - level_settled[key], level_settled[key]) for key, x in samples.items()}
+    runs = {name: samples["out", name] for name, _ in STEPS}
+    settled = {name: level_settled["out", name] for name, _ in STEPS}
     span = settled["up"] - settled["down"]
     if span < 0.4:
         fail(f"full-scale span {span:.4f} V: the steps did not reach the output")
