@@ -87,6 +87,10 @@ it, on the circuits of 49c5418, every device probed over a clocked run.
 The slow corners were not run at 4.0 V, since every device figure that
 grows with the supply peaks at the fast ones.
 
+The driver and the clock must be applied whenever VCC is. With the input
+pins or the clock pins left open, the input buffer's comp pair or the clock
+buffer's pair is held off with its collector at VCC, past 1.6 V of Vce.
+
 ## Electrical characteristics
 
 The figures come from four runs. Run A is CI's `signoff run
