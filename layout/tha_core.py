@@ -217,12 +217,13 @@ def rsil(x, y, w, l):
     return (y - 0.33, y - 0.07), (y + l + 0.07, y + l + 0.33)
 
 
-def cmim(x, y, w, l):
+def cmim(x, y, w, l, inset=0.08):
     """the top plate keeps TopMetal1's 1.64 um width on small caps"""
     box("mim", x, y, x + w, y + l)
     box("m5", x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)
-    cuts("vmim", x, y, x + w, y + l)
-    inset_x, inset_y = min(0.08, (w - 1.64) / 2), min(0.08, (l - 1.64) / 2)
+    inset_x, inset_y = min(inset, (w - 1.64) / 2), min(inset, (l - 1.64) / 2)
+    cut_x, cut_y = max(inset_x - 0.08, 0), max(inset_y - 0.08, 0)
+    cuts("vmim", x + cut_x, y + cut_y, x + w - cut_x, y + l - cut_y)
     box("tm1", x + inset_x, y + inset_y, x + w - inset_x, y + l - inset_y)
 
 
@@ -337,12 +338,12 @@ y_pair_low, y = row_at(y, True)
 y = channel("pmid", y, [(0.6, "inn"), (0.6, "inp")])
 y_pair_high, y = row_at(y, False)
 y = channel("pk", y, [(1.5, "e1p"), (0.5, "shield1"), (1.5, "e1n"), (0.6, "e2p"), (0.6, "e2n"),
-                      (1.5, "c1p"), (0.5, "shield2"), (1.5, "c1n"), (1.5, "rlp"), (1.5, "rln")])
+                      (1.5, "c1p"), (0.5, "shield2"), (1.5, "c1n"), (1.5, "rlp"), (1.0,), (1.5, "rln")])
 y_cascode_low, y = row_at(y, True)
 y = channel("kmid", y, [(0.6, "vcas")])
 y_cascode_high, y = row_at(y, False)
 # lane order swapped against the pk channel, so each side sees the same neighbours
-y = channel("ktop", y, [(1.5, "c1n"), (0.5, "shield1"), (1.5, "c1p"), (1.5, "rln"), (1.5, "rlp")])
+y = channel("ktop", y, [(1.5, "c1n"), (0.5, "shield1"), (1.5, "c1p"), (1.5, "rln"), (1.0,), (1.5, "rlp")])
 npn_rows(pair_x, [(y_pair_low, True, pair_rows[1]), (y_pair_high, False, pair_rows[0])],
          PAIR_TYPES, [("pmid", "pbot"), ("pk", "pmid")])
 npn_rows(cascode_x, [(y_cascode_low, True, cascode_rows[1]), (y_cascode_high, False, cascode_rows[0])],
@@ -365,27 +366,21 @@ for name, net, tail in (("mp", "e1p", "i_main"), ("mn", "e1n", "i_main"),
         stub("m1", "pbot", net, x + 0.02, x + w - 0.02, top_head[0], vias)
         stub("m1", "tail", tail, x + 0.2, x + w - 0.2, bottom[1])
 
-# load and base resistors, their vias clear of the cascodes' collector stubs
+# load resistors, their vias clear of the cascodes' collector stubs
 y_loads = y + 0.83
 load_names = abba("lp", "ln", SEGMENTS)
-base_names = abba("bp", "bn", SEGMENTS)
 load_w, base_w = RL[0] / SEGMENTS, RB[0] / SEGMENTS
-half = len(load_names) // 2
-width = 2 * half * load_w + len(base_names) * base_w + (2 * half + len(base_names) - 1) * 1.0
-x_base = -width / 2 + half * (load_w + 1.0)
-x_load = x_base + len(base_names) * (base_w + 1.0)
-loads = merge(segments("rl", -width / 2, y_loads, load_w, RL[1], load_names[:half]),
-              segments("rb", x_base, y_loads, base_w, RB[1], base_names),
-              segments("rl", x_load, y_loads, load_w, RL[1], load_names[half:]))
+width = len(load_names) * load_w + (len(load_names) - 1) * 1.0
+loads = segments("rl", -width / 2, y_loads, load_w, RL[1], load_names)
 y = y_loads + max(RL[1], RB[1]) + 0.83
-y_hold = channel("rtop", y, [(3.0, "vcc"), (1.5, "bp"), (1.5, "bn")])
-for name, down, up in (("lp", "rlp", "vcc"), ("ln", "rln", "vcc"),
-                       ("bp", "rlp", "bp"), ("bn", "rln", "bn")):
-    w = load_w if name[0] == "l" else base_w
+# each base resistor stands under its follower, at the far end of the
+# base lane, so that the long run from the centre is the load node's
+y_hold = channel("rtop", y, [(0.8, "bp", "bn"), (3.0, "vcc")])
+for name, down in (("lp", "rlp"), ("ln", "rln")):
     for x, bottom, top_head in loads[name]:
-        vias = clear(x + 0.02, x + w - 0.02, [(q, q + 1.225) for q in cascode_x])
-        stub("m1", "ktop", down, x + 0.02, x + w - 0.02, bottom[1], vias)
-        stub("m1", "rtop", up, x + 0.02, x + w - 0.02, top_head[0])
+        vias = clear(x + 0.02, x + load_w - 0.02, [(q, q + 1.225) for q in cascode_x])
+        stub("m1", "ktop", down, x + 0.02, x + load_w - 0.02, bottom[1], vias)
+        stub("m1", "rtop", "vcc", x + 0.02, x + load_w - 0.02, top_head[0])
 
 # bleed resistors beside the cascodes, A B on the left and B A on the right
 bleed_w = RBLEED[0] / SEGMENTS
@@ -432,6 +427,9 @@ for sign in (-1, 1):
 # hold capacitors: 2 x N_CH units, A B A B over B A B A across the axis;
 # each unit's top plate drops through an island to its lane in the middle
 UNIT_PITCH = CH + 2.0
+# the units' TopMetal1 drawn well inside the MIM: side by side, thick
+# TopMetal1 plates of the two sides couple hp to hn
+CH_INSET = 3.0
 y_sef = y_hold + 0.6
 y_units_low = y_sef + 0.6
 y_units_high = y_units_low + CH + 6.4
@@ -441,19 +439,19 @@ for y_row in (y_units_high, y_units_low):
     box("m5", unit_x[0] - CH / 2 - 0.6, y_row - 0.6, unit_x[-1] + CH / 2 + 0.6, y_row + CH + 0.6)
 box("m5", -1.0, y_units_low + CH, 1.0, y_units_high)
 y_middle = (y_units_low + CH + y_units_high) / 2
-LANE[("hold", "hp")] = [y_middle + 0.3, y_middle + 1.3, None, None]
-LANE[("hold", "hn")] = [y_middle - 1.3, y_middle - 0.3, None, None]
+LANE[("hold", "hp")] = [y_middle + 0.6, y_middle + 1.3, None, None]
+LANE[("hold", "hn")] = [y_middle - 1.3, y_middle - 0.6, None, None]
 for i, x in enumerate(unit_x):
     for y_row, net, high in ((y_units_high, unit_rows[0][i], True), (y_units_low, unit_rows[1][i], False)):
-        cmim(x - CH / 2, y_row, CH, CH)
+        cmim(x - CH / 2, y_row, CH, CH, CH_INSET)
         place("ch", net, x, y_row + CH / 2)
         x_tab = x + (1.5 if (x < 0) == high else -1.5)
         if high:
             island = (y_row - 2.0, y_row - 1.1)
-            box("tm1", x_tab - 1.1, y_row - 2.25, x_tab + 1.1, y_row + 0.5)
+            box("tm1", x_tab - 1.1, y_row - 2.25, x_tab + 1.1, y_row + CH_INSET + 0.5)
         else:
             island = (y_row + CH + 1.1, y_row + CH + 2.0)
-            box("tm1", x_tab - 1.1, y_row + CH - 0.5, x_tab + 1.1, y_row + CH + 2.25)
+            box("tm1", x_tab - 1.1, y_row + CH - CH_INSET - 0.5, x_tab + 1.1, y_row + CH + 2.25)
         stack("m4", "m5", x_tab - 0.73, island[0], x_tab + 0.73, island[1])
         topvia(x_tab, (island[0] + island[1]) / 2, 2)
         vertical(x_tab, 1.46, net, ("hold",), ends=island)
@@ -467,7 +465,7 @@ CLOCK_LANES = [(0.5, "vcas_h"), (0.6, "gnd_a"), (0.3,), (0.5, "ck_h"), (0.3,), (
 channel("clk", y_sef, CLOCK_LANES)
 
 
-def follower(sign, hold, load_other, base, i_sw):
+def follower(sign, hold, load, load_other, base, i_sw):
     """one switched emitter follower with its damping resistor and CFF;
     sign -1 draws the hp side left of the axis, +1 its mirror"""
     global x_edge
@@ -484,7 +482,7 @@ def follower(sign, hold, load_other, base, i_sw):
              "Qt": ("qt", (emitter, "ck_t", i_sw)), "Qh": ("qh", (steer, "ck_h", i_sw))}
     middle, top_lanes = "mid" + hold, "top" + hold
     y_lower, y = row_at(LANE[("clk", "gnd_b")][1], False)
-    y = channel(middle, y, [(1.5, i_sw), (1.5, steer, emitter), (1.5, "vcas_h", base)])
+    y = channel(middle, y, [(1.5, i_sw), (1.5, steer, emitter), (0.8, "vcas_h", base)])
     y_upper, y = row_at(y, False)
     channel(top_lanes, y, [(1.5, steer, emitter), (1.5, base, "vcc")])
     npn_rows(xs, [(y_lower, False, lower), (y_upper, False, upper)], types,
@@ -495,10 +493,17 @@ def follower(sign, hold, load_other, base, i_sw):
         stack("m1", "m3", x - 0.2, LANE[("clk", "gnd_b")][0], x + 0.2, y_lower - 3.0)
     # base, steering collector and emitter joined across the rows
     bypass, qf = upper.index(None), upper.index("QF")
-    vertical((xs[qf - 1] + xs[qf]) / 2, 1.5, base, (top_lanes, middle, "rtop"))
+    x_base = (xs[qf - 1] + xs[qf]) / 2
+    vertical(x_base, 0.8, base, (top_lanes, middle, "rtop"))
     vertical((xs[0] + xs[1]) / 2, 1.0, steer, (top_lanes, middle))
     vertical((xs[-1] + xs[-2]) / 2, 1.5, emitter, (top_lanes, middle))
     vertical(xs[0] + sign * 1.5, 0.6, "vcas_h", (middle, "clk"))
+    # base resistor under the base vertical
+    x0 = x_base - (RB[0] + (SEGMENTS - 1) * 1.0) / 2
+    for x, bottom, top_head in segments("rb", x0, y_loads, base_w, RB[1], ["rb"] * SEGMENTS)["rb"]:
+        stub("m1", "ktop", load, x + 0.02, x + base_w - 0.02, bottom[1])
+        stub("m1", "rtop", base, x + 0.02, x + base_w - 0.02, top_head[0])
+    # collectors up to the rail
     for j in range(qf, columns - 1):
         x = (xs[j] + xs[j + 1]) / 2
         vertical(x, 1.5, "vcc", (top_lanes,), ends=(y_rail + 0.2,))
@@ -542,8 +547,8 @@ def follower(sign, hold, load_other, base, i_sw):
     x_edge = max(x_edge, abs(xs[0]) + 3.35)
 
 
-follower(-1, "hp", "rln", "bp", "i_swp")
-follower(1, "hn", "rlp", "bn", "i_swn")
+follower(-1, "hp", "rlp", "rln", "bp", "i_swp")
+follower(1, "hn", "rln", "rlp", "bn", "i_swn")
 for _, *nets in CLOCK_LANES:
     for net in nets:
         reach("clk", net, -x_edge, x_edge)
@@ -604,7 +609,7 @@ def image(points, sign=1):
 # and the mirror about the axis maps hp's hold units onto hn's, and each
 # follower's devices onto the other's
 assert image(CENTRES["ch"]["hp"], -1) == image(CENTRES["ch"]["hn"])
-for group in ("qf", "qhc", "qh", "qt", "bypass"):
+for group in ("qf", "qhc", "qh", "qt", "bypass", "rb"):
     points = CENTRES[group].popitem()[1]
     assert image(points, -1) == image(points), group
 

@@ -23,7 +23,7 @@ from fft import track_edges  # noqa: E402
 
 PROG = "datasheet.py"
 CONFIG = "signoff/beiholdstage.toml"
-CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
+CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot", "fast_cold", "slow_hot_wcs")
 RUNS = "build/datasheet"
 PARTS = ("bw", "step", "hd3", "table")
 SIZE = (6.4, 4.0)

@@ -782,3 +782,39 @@ Not design failures, but each stopped a row from giving a figure (first
   35 ns after the ramp. With the supply swept up from 0 V the
   output buffer's Q6 reaches 1.68 to 1.70 V at the cold corners, a term of
   its own (figures of the branch lines2 with the bleed of F43 in place).
+
+## F46. Track bandwidth at slow_hot_wcs
+
+- Seen: 2.939 GHz against 3 GHz at slow_hot_wcs, ss at 2.97 V and 85 C with
+  the rppd, the MIM and the npn13G2 all at wcs (signoff sim track_bw
+  --corner slow_hot_wcs on the drawing of cb1954a). None of the five
+  locked corners takes that set hot; slow_hot has the MIM at bcs.
+- Cause: the drawn core's wiring, as in F39. Scratch runs of the same deck
+  with groups of the extraction's capacitance taken out: all of it 3.374
+  GHz; the followers' bases 3.077 GHz; the main pair's emitters 3.049 GHz;
+  the hold nodes 3.014 GHz; the load nodes 3.005 GHz; the hp to hn coupling
+  alone 2.977 GHz; the rlp to rln coupling alone 2.970 GHz. A femtofarad on
+  a follower's base costs about 3.4 MHz, one on a load node about 0.7 MHz.
+  In the kit's extraction rules a lane's fringe outweighs its area, so
+  what counts is a lane's length. An ideal capacitor across RB lowers the
+  bandwidth (10 fF: 2.960 GHz), so RB stays plain.
+- Fix, in steps (signoff sim track_bw --corner slow_hot_wcs on each
+  extracted drawing):
+  1. The hold lanes 0.7 um wide and 1.2 um apart, from 1.0 and 0.6 um:
+     2.946 GHz.
+  2. The base lanes 0.8 um wide, the one over the loads clear of the vcc
+     lane: 2.975 GHz.
+  3. A 1.0 um gap between the rlp and rln lanes in both cascode channels
+     (their coupling 10.8 to 4.9 fF): 2.991 GHz.
+  4. The hold units' TopMetal1 3 um inside the MIM (hp to hn 8.6 to 3.1
+     fF): 3.021 GHz.
+  5. Each RB moved from the centre row to under its follower's base
+     vertical, so that the load node takes the long run (a base node 23.8
+     to 16.7 fF, a load node 40.8 to 44.8 fF): 3.078 GHz.
+- Tried and dropped: a gap between the base lane and the steering
+  collector's lane inside the follower cut every node's capacitance but
+  gave 2.987 GHz against 2.991, since the base's coupling to the follower's
+  own emitter and steering collector helps; the hold units 3 um apart in
+  place of 2 um gave 2.994 GHz for 3 um more width.
+- DRC clean and LVS matched (signoff run signoff/tha_core.toml --only
+  drc,lvs,pex); the core's area 24424 um2.
