@@ -2,18 +2,21 @@ Design review table
 ===================
 
 Each finding of the design review (round one, R1 to R10; phase two, P1 to
-P5; phase three, Q1 to Q5), each case of the second review (S1 to S3) and
-each finding of the third round (T1 to T5) has one line: the failing case,
-its severity, the fix or the reason for none, and the test or run that
-covers it. Severity is high where a limit or a device rule fails, medium
-where a margin or a figure is wrong, and low where only the records are.
+P5; phase three, Q1 to Q5; the second pass on power-up and memory, U1 to
+U5), each case of the second review (S1 to S3) and each finding of the
+third round (T1 to T5) has one line: the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Severity
+is high where a limit or a device rule fails, medium where a margin or a
+figure is wrong, and low where only the records are.
 Figures come from CI's run of commit bc66772 in a clean clone, whose
 circuits are those of ae4c90b and whose figures match CI's runs of ae4c90b
 and 2814a16: run A is ``signoff run signoff/beiholdstage.toml`` (every row
 on the extracted core, the other blocks on their schematics, five corners,
 mismatch at typ) and run B is ``signoff run signoff/tha_core.toml`` (the
-drawn core alone). A figure that names no run is from run A. The design
-failure notes (F1 and so on) hold each mend's attempts.
+drawn core alone). A figure that names no run is from run A, but for the
+failing cases of U1 to U5, which are the review's own, worked by hand from
+the project's measured figures. The design failure notes (F1 and so on)
+hold each mend's attempts.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +231,47 @@ failure notes (F1 and so on) hold each mend's attempts.
      - step bench at five corners printing the split of F35 (the RL node's,
        the followers' and the output buffer's terms); row step_first,
        pending (see T2)
+   * - U1
+     - a reference line four times stiffer leaves 16 to 23 mV of lift and
+       1.2 to 1.7 mV of drift after the ramp, and the powerup bench reads
+       v(iref), which settles once the sinks leave it
+     - high
+     - none built: the line is to be sized from pu_settled (20 ns or less)
+       and the bench to read every line a sink sits on; open until the
+       second power-up pass
+     - powerup bench at five corners with each line's lift and drift, and
+       row pu_ic; pending with pu_settled
+   * - U2
+     - once on, a drain-sensed bleed is the fixed bleed of d580864, which
+       moved step_first at typ from 0.27 to 0.69 LSB
+     - high
+     - none built: the bleed's current and resistance are to be chosen as
+       memory levers by locating runs inside the P1, Vsd and HD3 windows
+     - step bench at five corners with its split on each bleed attempt
+   * - U3
+     - making each memory term small cannot close fast_cold: the hold
+       nodes' part alone is 1.19 LSB there
+     - high
+     - none built: memory is to be budgeted as two signed parts at each
+       corner, the core's balance kept and the output buffer's term made
+       to follow the same cause
+     - step bench at five corners printing both parts; row step_first,
+       pending (see T2)
+   * - U4
+     - the cuts named for CI leave it near 52 minutes against 30
+     - medium
+     - none built: each long deck's step and reltol are to be swept against
+       a stated tolerance, with KLU in transient decks and the power-up
+       fault on a short bench
+     - CPU and wall time of each bench from a clean-clone CI log, before
+       and after
+   * - U5
+     - a sense resistor under the main sink has 10 mV of room, and a plain
+       pmos mirror into a new line sees 2.6 to 3.4 V
+     - high
+     - none built: the bleed is to sense the main sink's drain, and the
+       mirror to keep a cascode on a level that does not relax in the ramp
+     - vce bench (lv_vds_max, lv_vds_min) and pu_lv_vds_max over the ramp
 
 Crossed corners
 ---------------
