@@ -3,11 +3,12 @@ Design review table
 
 Each finding of the design review (round one, R1 to R10; phase two, P1 to
 P5; phase three, Q1 to Q5; the second pass on power-up and memory, U1 to
-U5), each case of the second review (S1 to S3) and each finding of the
-third round (T1 to T5) has one line: the failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. Severity
-is high where a limit or a device rule fails, medium where a margin or a
-figure is wrong, and low where only the records are.
+U5), each case of the second review (S1 to S3), each finding of the third
+round (T1 to T5) and the bandwidth fault at slow_hot_wcs (W1) has one line:
+the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Severity is high where a limit or a device rule
+fails, medium where a margin or a figure is wrong, and low where only the
+records are.
 Figures come from CI's run of commit bc66772 in a clean clone, whose
 circuits are those of ae4c90b and whose figures match CI's runs of ae4c90b
 and 2814a16: run A is ``signoff run signoff/beiholdstage.toml`` (every row
@@ -272,6 +273,12 @@ hold each mend's attempts.
      - none built: the bleed is to sense the main sink's drain, and the
        mirror to keep a cascode on a level that does not relax in the ramp
      - vce bench (lv_vds_max, lv_vds_min) and pu_lv_vds_max over the ramp
+   * - W1
+     - track bandwidth 2.939 GHz at slow_hot_wcs, the hot all-wcs crossing
+     - high
+     - corner added; core redrawn, each RB under its follower (F46)
+     - track_bw at six corners: 3.078 GHz at slow_hot_wcs (CI's run of
+       e5a1a02)
 
 Crossed corners
 ---------------

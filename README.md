@@ -43,75 +43,77 @@ tha_clkbuf, tha_outbuf, tha_bias, and tha_top, the whole circuit with the
 wire loads between blocks, which every bench includes. Each device carries
 the reason for its size beside it.
 
-![The drawn core, 24395 um2 (run B below): termination and its centre-tap
+![The drawn core, 24424 um2 (run B below): termination and its centre-tap
 capacitor at the bottom, the pair rows, the cascodes and loads, the hold
-capacitor array with the two switched followers on either side, the supply
-rail at the top](doc/layout.png)
+capacitor array with the two switched followers on either side and each
+follower's base resistor beneath it, the supply rail at the top](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the CI run of commit bc66772 in a clean clone:
+Every figure below comes from the CI run of commit e5a1a02 in a clean clone:
 `signoff run signoff/beiholdstage.toml` (run A: the whole circuit with the
 extracted core and the other blocks' schematics) and `signoff run
-signoff/tha_core.toml` (run B: the drawn core alone, extracted), at the five
-corners of the specification, with the mismatch rows at typ under fixed
-seeds. Its circuits are those of ae4c90b, whose CI gave the same figures;
-later commits add the model, benches and documents, not a circuit. That CI
-took 38 min 1 s on 8 cores. Run C is `make crossed` on the circuits of
-ae4c90b: the schematic at eight crossings of the specification's ranges,
-outside CI. Run D is the power row on the schematic, as the specification
-binds it (`make datasheet` on 830ebd8, whose circuits are bc66772's).
-doc/datasheet.md gives every row with its minimum, typical and maximum over
-the corners, and the model's curves. Margin is the distance from the worst
-figure to the limit.
+signoff/tha_core.toml` (run B: the drawn core alone, extracted), with the
+mismatch rows at typ under fixed seeds. Run A covers the five corners of the
+specification and slow_hot_wcs, ss at 2.97 V and 85 C with the rppd, the MIM
+and the npn13G2 all at wcs, which the project adds because the drawn core's
+wiring sets the track bandwidth there (Design failures, F46). Its cells are
+those of ae4c90b; e5a1a02 redraws the core. That CI took 53 min 14 s on 8
+cores. Run C is `make crossed` on the circuits of ae4c90b: the schematic at
+eight crossings of the specification's ranges, outside CI. Run D is the
+power row on the schematic, as the specification binds it (`make datasheet`
+on 9c98171, whose cells are those of e5a1a02). doc/datasheet.md gives every
+row with its minimum, typical and maximum over the corners, and the model's
+curves. Margin is the distance from the worst figure to the limit.
 
 | row | limit | typ | worst (corner) | margin | source | run |
 |---|---|---|---|---|---|---|
-| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | at most -50 dBc | -67.3 dBc | -56.0 dBc (slow_hot) | 6.0 dB | extracted core | A |
-| HD3 under mismatch, 10 samples | at most -50 dBc | | -65.4 dBc (typ) | 15.4 dB | extracted core | A |
-| HD3 stretch at typ | at most -60 dBc | -67.3 dBc | | 7.3 dB | extracted core | A |
-| track-mode -3 dB bandwidth | at least 3 GHz | 4.04 GHz | 3.14 GHz (slow_hot) | 4.6 % | extracted core | A |
-| hold-mode feedthrough | at most -30 dB | -61.2 dB | -49.1 dB (slow_hot) | 19.1 dB | extracted core | A |
+| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | at most -50 dBc | -67.1 dBc | -55.9 dBc (slow_hot) | 5.9 dB | extracted core | A |
+| HD3 under mismatch, 10 samples | at most -50 dBc | | -64.8 dBc (typ) | 14.8 dB | extracted core | A |
+| HD3 stretch at typ | at most -60 dBc | -67.1 dBc | | 7.1 dB | extracted core | A |
+| track-mode -3 dB bandwidth | at least 3 GHz | 4.29 GHz | 3.08 GHz (slow_hot_wcs) | 2.6 % | extracted core | A |
+| hold-mode feedthrough | at most -30 dB | -63.6 dB | -49.5 dB (slow_hot) | 19.5 dB | extracted core | A |
 | feedthrough under mismatch, 20 samples | at most -30 dB | | -57.7 dB (typ) | 27.7 dB | extracted core | A |
-| droop over 0.5 ns, full scale | at most 3 mV | 0.71 mV | 1.35 mV (slow_hot) | 1.65 mV | extracted core | A |
-| droop under mismatch, 30 samples | at most 3 mV | | 1.25 mV (typ) | 1.75 mV | extracted core | A |
-| largest npn13G2 Vce | at most 1.6 V | 1.399 V | 1.462 V (fast_cold) | 0.138 V | extracted core | A |
-| largest npn13G2 Vce over a 100 ns supply ramp and static sweeps from 0 V | at most 1.6 V | 1.913 V | 1.972 V (slow_cold) | unmet, pending | extracted core | A |
-| common-mode loop phase margin | at least 60 deg | 79.1 deg | 73.6 deg (fast_cold) | 13.6 deg | extracted core | A |
+| droop over 0.5 ns, full scale | at most 3 mV | 0.72 mV | 1.38 mV (slow_hot) | 1.62 mV | extracted core | A |
+| droop under mismatch, 30 samples | at most 3 mV | | 1.13 mV (typ) | 1.87 mV | extracted core | A |
+| largest npn13G2 Vce | at most 1.6 V | 1.399 V | 1.464 V (fast_cold) | 0.136 V | extracted core | A |
+| largest npn13G2 Vce over a 100 ns supply ramp and static sweeps from 0 V | at most 1.6 V | 1.913 V | 1.971 V (slow_cold) | unmet, pending | extracted core | A |
+| common-mode loop phase margin | at least 60 deg | 79.1 deg | 73.7 deg (fast_cold) | 13.7 deg | extracted core | A |
 | power | at most 100 mW at typ, on the schematic | 78.8 mW | | 21.2 mW | schematic (D); extracted core 78.8 mW (A) | D |
-| SNR estimate (stretch) | at least 58 dB | 51.0 dB | 49.7 dB (fast_hot) | unmet, pending | extracted core | A |
-| model agreement, HD3 at full scale | at most 3 dB at typ | 0.336 dB | | 2.7 dB | model and extracted core | A |
-| core area, tha_core.area_um2 | reported | 24395 um2 | | | drawn core | B |
+| SNR estimate (stretch) | at least 58 dB | 50.7 dB | 49.4 dB (fast_hot) | unmet, pending | extracted core | A |
+| model agreement, HD3 at full scale | at most 3 dB at typ | 0.232 dB | | 2.8 dB | model and extracted core | A |
+| core area, tha_core.area_um2 | reported | 24424 um2 | | | drawn core | B |
 
-The project's own rows, all at the five corners of run A unless named:
+The project's own rows, all at the six corners of run A unless named:
 
 | row | limit | typ | worst (corner) | margin |
 |---|---|---|---|---|
-| Vce, the architecture's design rule | at most 1.5 V | 1.399 V | 1.462 V (fast_cold) | 38 mV |
-| lowest Vcb of a conducting npn13G2 | at least -0.2 V | -0.141 V | -0.183 V (fast_cold) | 17 mV |
-| lowest Vcb of the output pair | at least -0.1 V | -0.027 V | -0.042 V (slow_hot) | 58 mV |
-| largest reverse Veb | at most 0.9 V | -0.268 V | -0.215 V (fast_hot) | 1.12 V |
+| Vce, the architecture's design rule | at most 1.5 V | 1.399 V | 1.464 V (fast_cold) | 36 mV |
+| lowest Vcb of a conducting npn13G2 | at least -0.2 V | -0.144 V | -0.184 V (fast_cold) | 16 mV |
+| lowest Vcb of the output pair | at least -0.1 V | -0.027 V | -0.041 V (slow_hot) | 59 mV |
+| largest reverse Veb | at most 0.9 V | -0.266 V | -0.212 V (fast_hot) | 1.11 V |
 | peak collector current an emitter | at most 2.5 mA | 2.13 mA | 2.32 mA (fast_cold) | 0.18 mA |
 | largest sg13_lv Vds | at most 1.5 V | 1.096 V | 1.460 V (fast_hot) | 40 mV |
-| lowest Vds of a conducting sg13_lv | at least 0.3 V | 0.445 V | 0.359 V (slow_hot) | 59 mV |
-| largest sg13_lv Vgs | at most 1.5 V | 0.728 V | 0.761 V (slow_hot) | 0.74 V |
-| core_hd3, the core alone in track (run B at typ, slow_cold and fast_hot) | at most -64 dBc | -93.7 dBc | -71.3 dBc (fast_hot) | 7.3 dB |
-| first held sample after a full-scale step | at most 0.5 LSB | 0.17 LSB | 1.50 LSB (fast_cold) | unmet, pending |
+| lowest Vds of a conducting sg13_lv | at least 0.3 V | 0.445 V | 0.359 V (slow_hot, slow_hot_wcs) | 59 mV |
+| largest sg13_lv Vgs | at most 1.5 V | 0.723 V | 0.762 V (slow_hot) | 0.74 V |
+| core_hd3, the core alone in track (run B at typ, slow_cold and fast_hot) | at most -64 dBc | -100.2 dBc | -70.9 dBc (fast_hot) | 6.9 dB |
+| first held sample after a full-scale step | at most 0.5 LSB | 0.20 LSB | 1.48 LSB (fast_cold) | unmet, pending |
 | Ic an emitter over the ramp | at most 3.5 mA | 4.01 mA | 4.30 mA (fast_cold) | unmet, pending |
 | reference line settled after the ramp | at most 1 mV | 2.83 mV | 3.22 mV (fast_hot) | unmet, pending |
-| model agreement, HD3 at 0.4 Vppd (typ) | at most 3 dB | 1.761 dB | | 1.2 dB |
-| model SFDR at full scale, 54.7 to 492.2 MHz (typ) | at least 60 dB | 66.86 dB | | 6.9 dB |
+| model agreement, HD3 at 0.4 Vppd (typ) | at most 3 dB | 1.414 dB | | 1.6 dB |
+| model SFDR at full scale, 54.7 to 492.2 MHz (typ) | at least 60 dB | 66.68 dB | | 6.7 dB |
 
-The core row core_hd3 also runs in run A at all five corners: -75.8 dBc at
-slow_hot and fast_cold, -76.0 dBc at slow_cold. The drawn core passes the
-kit's DRC with no error and LVS with 103 devices and 14 ports matched, and
-823 fF of wiring is extracted (run B). The four faults are caught: the comp
-pair uncrossed by core_hd3 (-41.7 dBc at fast_hot), a hold capacitor unit on
-the other side's plate by LVS (run B), the hold cascode left out by the
-vce bench (run A), and the comp pair's tail mirror 20 % short by the model's
-SFDR (52.6 dB, run A). At the eight crossed corners (run C) every row held; the
-closest were vcb_min -0.196 V, vce 1.474 V, track_bw 3.72 GHz, core_hd3
--66.9 dBc (schematic) and droop 1.53 mV.
+The core row core_hd3 also runs in run A at all six corners: -75.3 dBc at
+slow_hot, -76.4 dBc at fast_cold and -76.5 dBc at slow_cold and
+slow_hot_wcs. The drawn core passes the kit's DRC with no error and LVS
+with 113 devices and 14 ports matched, and 796 fF of wiring is extracted
+(run B). The four faults are caught: the comp pair uncrossed by core_hd3
+(-41.7 dBc at fast_hot), a hold capacitor unit on the other side's plate by
+LVS (run B), the hold cascode left out by the vce bench (2.11 V at
+fast_cold, run A), and the comp pair's tail mirror 20 % short by the
+model's SFDR (52.6 dB, run A). At the eight crossed corners (run C) every
+row held; the closest were vcb_min -0.196 V, vce 1.474 V, track_bw 3.72
+GHz, core_hd3 -66.9 dBc (schematic) and droop 1.53 mV.
 
 Three mends for power-up and memory were built and simulated, and none is
 in the cells (doc/failures.md, F43 to F45). A bleed mirror that turns on

@@ -61,7 +61,9 @@ The pins are those of tha_top. Every level hangs from vcc.
 | start | in track; the clock stops in hold for at most 20 ns |
 
 The held sample is outp - outn at the instant the ADC's gate turns off, once
-a clock period. Figures hold at five corners:
+a clock period. Figures hold at the specification's five corners and at
+slow_hot_wcs, which the project adds since the drawn core's wiring sets the
+track bandwidth there:
 
 | corner | process | VCC | temperature | resistors, capacitors, npn13G2 |
 |---|---|---|---|---|
@@ -70,6 +72,7 @@ a clock period. Figures hold at five corners:
 | slow_hot | ss | 2.97 V | 85 C | wcs, bcs, wcs |
 | fast_hot | ff | 3.63 V | 85 C | bcs, bcs, bcs |
 | fast_cold | ff | 3.63 V | -20 C | wcs, wcs, wcs |
+| slow_hot_wcs | ss | 2.97 V | 85 C | wcs, wcs, wcs |
 
 ## Absolute maximum ratings
 
@@ -94,13 +97,13 @@ buffer's pair is held off with its collector at VCC, past 1.6 V of Vce.
 ## Electrical characteristics
 
 The figures come from four runs. Run A is CI's `signoff run
-signoff/beiholdstage.toml` in a clean clone of commit bc66772: every row at
-the five corners on the extracted core and the other blocks' schematics,
+signoff/beiholdstage.toml` in a clean clone of commit e5a1a02: every row at
+the six corners on the extracted core and the other blocks' schematics,
 with the mismatch rows at typ under fixed seeds. Run B is the same CI's
 `signoff run signoff/tha_core.toml`, the drawn core alone. Run D is the
 power row on the schematic, as the specification binds it. Run E is `make
 model-sweep` at typ, which fits the model, sweeps it and runs the hd3 deck
-beside it. Min and max are over the five corners, or over the samples of a
+beside it. Min and max are over the six corners, or over the samples of a
 mismatch row, and the worst is the figure nearest its limit. The model rows
 and power bind at typ alone. Rows marked unmet are listed at the end with
 their attempts. The rows after the core area are the project's own.
@@ -109,35 +112,35 @@ their attempts. The rows after the core area are the project's own.
 
 | row | limit | min | typ | max | worst at | source | run |
 |---|---|---|---|---|---|---|---|
-| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | at most -50 dBc | -70.54 | -67.33 | -55.99 | slow_hot | extracted core | A |
-| hold-mode HD3 under mismatch | at most -50 dBc | -68.53 | 10 samples, mean -66.97 | -65.45 | sample 2 | extracted core | A |
-| track-mode -3 dB bandwidth | at least 3 GHz | 3.138 | 4.039 | 4.383 | slow_hot | extracted core | A |
-| hold-mode feedthrough, 476.5625 MHz | at most -30 dB | -64.76 | -61.24 | -49.06 | slow_hot | extracted core | A |
-| feedthrough under mismatch | at most -30 dB | -68.47 | 20 samples, mean -61.53 | -57.73 | sample 19 | extracted core | A |
-| droop over the 0.5 ns hold phase, full scale | at most 3 mV | 0.6411 | 0.7137 | 1.351 | slow_hot | extracted core | A |
-| droop under mismatch | at most 3 mV | 0.7451 | 30 samples, mean 0.8967 | 1.247 | sample 14 | extracted core | A |
-| largest npn13G2 Vce, clocked at full scale | at most 1.6 V | 1.349 | 1.399 | 1.462 | fast_cold | extracted core | A |
-| largest npn13G2 Vce over a supply ramp (unmet, pending) | at most 1.6 V | 1.835 | 1.913 | 1.972 | slow_cold | extracted core | A |
-| output buffer's common-mode loop, phase margin | at least 60 deg | 73.64 | 79.06 | 80.99 | fast_cold | extracted core | A |
+| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | at most -50 dBc | -70.28 | -67.06 | -55.88 | slow_hot | extracted core | A |
+| hold-mode HD3 under mismatch | at most -50 dBc | -69.95 | 10 samples, mean -66.82 | -64.75 | sample 2 | extracted core | A |
+| track-mode -3 dB bandwidth | at least 3 GHz | 3.078 | 4.287 | 4.651 | slow_hot_wcs | extracted core | A |
+| hold-mode feedthrough, 476.5625 MHz | at most -30 dB | -67.79 | -63.65 | -49.46 | slow_hot | extracted core | A |
+| feedthrough under mismatch | at most -30 dB | -72.41 | 20 samples, mean -63.55 | -57.67 | sample 9 | extracted core | A |
+| droop over the 0.5 ns hold phase, full scale | at most 3 mV | 0.6462 | 0.7198 | 1.376 | slow_hot | extracted core | A |
+| droop under mismatch | at most 3 mV | 0.7114 | 30 samples, mean 0.8865 | 1.132 | sample 9 | extracted core | A |
+| largest npn13G2 Vce, clocked at full scale | at most 1.6 V | 1.349 | 1.399 | 1.464 | fast_cold | extracted core | A |
+| largest npn13G2 Vce over a supply ramp (unmet, pending) | at most 1.6 V | 1.835 | 1.913 | 1.971 | slow_cold | extracted core | A |
+| output buffer's common-mode loop, phase margin | at least 60 deg | 73.65 | 79.06 | 81.82 | fast_cold | extracted core | A |
 | power, clocked at full scale | at most 100 mW |  | 78.83 (schematic); 78.82 (extracted core) |  | typ | schematic | D; A |
-| model against transistors, HD3 at full scale | at most 3 dB |  | 0.336 |  | typ | model and extracted core | A; E |
-| HD3 at typ (stretch) | at most -60 dBc, stretch |  | -67.33 |  | typ | extracted core | A |
-| SNR, estimated from .noise and kT/C (stretch) (unmet, pending) | at least 58 dB, stretch | 49.73 | 51.02 | 52.27 | fast_hot | extracted core | A |
-| drawn core area, tha_core.area_um2 | reported |  | 24395 |  |  | drawn core | B |
-| largest npn13G2 Vce, the architecture's rule | at most 1.5 V | 1.349 | 1.399 | 1.462 | fast_cold | extracted core | A |
-| lowest Vcb of a conducting npn13G2 | at least -0.2 V | -0.1834 | -0.1411 | -0.1361 | fast_cold | extracted core | A |
-| lowest Vcb of the output pair | at least -0.1 V | -0.0415 | -0.0267 | -0.022 | slow_hot | extracted core | A |
-| largest reverse Veb | at most 0.9 V | -0.3352 | -0.2682 | -0.2152 | fast_hot | extracted core | A |
-| largest collector current an emitter | at most 2.5 mA | 2.046 | 2.127 | 2.318 | fast_cold | extracted core | A |
-| largest sg13_lv Vds | at most 1.5 V | 1.044 | 1.096 | 1.46 | fast_hot | extracted core | A |
+| model against transistors, HD3 at full scale | at most 3 dB |  | 0.232 |  | typ | model and extracted core | A; E |
+| HD3 at typ (stretch) | at most -60 dBc, stretch |  | -67.06 |  | typ | extracted core | A |
+| SNR, estimated from .noise and kT/C (stretch) (unmet, pending) | at least 58 dB, stretch | 49.41 | 50.71 | 51.99 | fast_hot | extracted core | A |
+| drawn core area, tha_core.area_um2 | reported |  | 24424 |  |  | drawn core | B |
+| largest npn13G2 Vce, the architecture's rule | at most 1.5 V | 1.349 | 1.399 | 1.464 | fast_cold | extracted core | A |
+| lowest Vcb of a conducting npn13G2 | at least -0.2 V | -0.1835 | -0.1438 | -0.1361 | fast_cold | extracted core | A |
+| lowest Vcb of the output pair | at least -0.1 V | -0.0406 | -0.0267 | -0.0225 | slow_hot | extracted core | A |
+| largest reverse Veb | at most 0.9 V | -0.3323 | -0.2659 | -0.2124 | fast_hot | extracted core | A |
+| largest collector current an emitter | at most 2.5 mA | 2.045 | 2.128 | 2.318 | fast_cold | extracted core | A |
+| largest sg13_lv Vds | at most 1.5 V | 1.039 | 1.096 | 1.46 | fast_hot | extracted core | A |
 | lowest Vds of a conducting sg13_lv | at least 0.3 V | 0.3592 | 0.4448 | 0.5299 | slow_hot | extracted core | A |
-| largest sg13_lv Vgs | at most 1.5 V | 0.6901 | 0.728 | 0.7614 | slow_hot | extracted core | A |
-| tha_core alone in track, HD3 at 0.8 Vppd | at most -64 dBc | -93.71 | -93.71 | -71.27 | fast_hot | extracted core alone | A |
-| first held sample after a full-scale step (unmet, pending) | at most 0.5 LSB | 0.1735 | 0.1735 | 1.499 | fast_cold | extracted core | A |
-| largest collector current an emitter over the ramp (unmet, pending) | at most 3.5 mA | 3.333 | 4.008 | 4.3 | fast_cold | extracted core | A |
-| reference line's move in the ramp run's last 10 ns (unmet, pending) | at most 1 mV | 2.429 | 2.83 | 3.224 | fast_hot | extracted core | A |
-| model against transistors, HD3 at 0.4 Vppd | at most 3 dB |  | 1.761 |  | typ | model and extracted core | A; E |
-| model's SFDR at full scale, 54.7 to 492.2 MHz | at least 60 dB |  | 66.86 |  | typ | model | A; E |
+| largest sg13_lv Vgs | at most 1.5 V | 0.6901 | 0.7231 | 0.7615 | slow_hot | extracted core | A |
+| tha_core alone in track, HD3 at 0.8 Vppd | at most -64 dBc | -100.2 | -100.2 | -70.89 | fast_hot | extracted core alone | A |
+| first held sample after a full-scale step (unmet, pending) | at most 0.5 LSB | 0.2018 | 0.2018 | 1.477 | fast_cold | extracted core | A |
+| largest collector current an emitter over the ramp (unmet, pending) | at most 3.5 mA | 3.332 | 4.007 | 4.299 | fast_cold | extracted core | A |
+| reference line's move in the ramp run's last 10 ns (unmet, pending) | at most 1 mV | 2.425 | 2.83 | 3.225 | fast_hot | extracted core | A |
+| model against transistors, HD3 at 0.4 Vppd | at most 3 dB |  | 1.414 |  | typ | model and extracted core | A; E |
+| model's SFDR at full scale, 54.7 to 492.2 MHz | at least 60 dB |  | 66.68 |  | typ | model | A; E |
 
 ## Curves
 
@@ -145,9 +148,9 @@ their attempts. The rows after the core area are the project's own.
 beneath each plot names that run and its commit; a commit marked dirty held
 only the files that the same make runs had written.
 
-![Track-mode response at the five corners](datasheet/track_bw.png)
+![Track-mode response at the six corners](datasheet/track_bw.png)
 
-The track-mode response from the input sources to outp - outn at the five
+The track-mode response from the input sources to outp - outn at the six
 corners, against its gain at 10 MHz, with each corner's -3 dB bandwidth in
 the legend.
 
@@ -200,26 +203,26 @@ the agreement rows above. The parameters at typ (run E):
 
 | parameter | value | unit |
 |---|---|---|
-| α1 | 0.45301 | |
-| τ1 | -9.664 | ps |
-| α3 | -0.0032223 | 1/V² |
-| α5 | -0.0065481 | 1/V⁴ |
-| α7 | 0.16165 | 1/V⁶ |
-| τ3 | -0.04368 | ps/V² |
-| hold-node bandwidth | 4.188 | GHz |
-| droop d | 7.361 | 1/µs |
-| feedthrough | 8.678e-4 | |
-| noise at the hold node | 361.0 | µV rms |
+| α1 | 0.45303 | |
+| τ1 | -8.764 | ps |
+| α3 | -0.0033 | 1/V² |
+| α5 | -0.0068566 | 1/V⁴ |
+| α7 | 0.16265 | 1/V⁶ |
+| τ3 | -0.04831 | ps/V² |
+| hold-node bandwidth | 4.542 | GHz |
+| droop d | 7.407 | 1/µs |
+| feedthrough | 6.579e-4 | |
+| noise at the hold node | 373.9 | µV rms |
 | g1 | 2.0448 | |
-| g3 | -0.12013 | 1/V² |
-| g5 | -0.32994 | 1/V⁴ |
-| k1 | 2.049 | fs |
-| k3 | 0.8975 | ps/V² |
+| g3 | -0.12012 | 1/V² |
+| g5 | -0.33 | 1/V⁴ |
+| k1 | 2.053 | fs |
+| k3 | 0.8995 | ps/V² |
 
 The input buffer's HD3 has a null near full scale and rises steeply above
 it, which a cubic with a fifth-order term misses below full scale (Design
-failures, F41); the seventh-order term follows it within 1.8 dB from 0.4 to
-1.0 Vppd. At 0.2 Vppd, where both lie below -86 dBc, the model reads 3.3 dB
+failures, F41); the seventh-order term follows it within 1.9 dB from 0.4 to
+1.0 Vppd. At 0.2 Vppd, where both lie below -86 dBc, the model reads 3.0 dB
 above the transistors (run E, in the curves above). The comp mirror set 20 % short or long moves both alike, and
 the fault with it short is caught by the model's SFDR row (design review
 table, R9).
@@ -238,8 +241,8 @@ worst figures in run A and the design failure notes that hold its attempts.
 
 | row | best | worst | limit | attempts |
 |---|---|---|---|---|
-| first held sample after a full-scale step | 0.17 LSB (typ) | 1.50 LSB (fast_cold) | at most 0.5 LSB | F33 (three), F35, F44 (four): the output buffer's own term follows its sinks' current between the cold corners; replica sinks reached 0.885 and 0.903 LSB there but lost the operating point at typ |
-| largest npn13G2 Vce over a supply ramp | 1.835 V (fast_hot) | 1.972 V (slow_cold) | at most 1.6 V | F36 (four), F43 (four): the bleed pulls the input pair's collectors up while the pair is off; a bleed mirror held them at 1.174 V alone but lost the operating point at typ beside the local lines |
+| first held sample after a full-scale step | 0.20 LSB (typ) | 1.48 LSB (fast_cold) | at most 0.5 LSB | F33 (three), F35, F44 (four): the output buffer's own term follows its sinks' current between the cold corners; replica sinks reached 0.885 and 0.903 LSB there but lost the operating point at typ |
+| largest npn13G2 Vce over a supply ramp | 1.835 V (fast_hot) | 1.971 V (slow_cold) | at most 1.6 V | F36 (four), F43 (four): the bleed pulls the input pair's collectors up while the pair is off; a bleed mirror held them at 1.174 V alone but lost the operating point at typ beside the local lines |
 | largest collector current an emitter over the ramp | 3.33 mA (slow_hot) | 4.30 mA (fast_cold) | at most 3.5 mA | F36, F45 (four): a clock follower while the reference line is lifted; local lines met it but lost the operating point in mismatch samples at typ |
-| reference line's move in the ramp run's last 10 ns | 2.43 mV (slow_cold) | 3.22 mV (fast_hot) | at most 1 mV | F36, F45: its 135 ns time constant outlasts the run |
-| SNR estimate (stretch) | 52.3 dB (slow_cold) | 49.7 dB (fast_hot) | at least 58 dB | the noise is RB's and the buffer's, about 12 times 2kT/Ch (design/hold_cap.py) |
+| reference line's move in the ramp run's last 10 ns | 2.42 mV (slow_cold) | 3.22 mV (fast_hot) | at most 1 mV | F36, F45: its 135 ns time constant outlasts the run |
+| SNR estimate (stretch) | 52.0 dB (slow_cold) | 49.4 dB (fast_hot) | at least 58 dB | the noise is RB's and the buffer's, about 12 times 2kT/Ch (design/hold_cap.py) |
