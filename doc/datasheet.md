@@ -145,8 +145,9 @@ their attempts. The rows after the core area are the project's own.
 ## Curves
 
 `make datasheet` draws each curve from its own simulation, and the line
-beneath each plot names that run and its commit; a commit marked dirty held
-only the files that the same make runs had written.
+beneath each plot names that run and its commit. The commit marked dirty,
+9c98171, held beside the files that the same make runs wrote only edits to
+the documents and the pending list, none of which a simulation reads.
 
 ![Track-mode response at the six corners](datasheet/track_bw.png)
 
