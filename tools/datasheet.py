@@ -23,7 +23,6 @@ from fft import track_edges  # noqa: E402
 
 PROG = "datasheet.py"
 CONFIG = "signoff/beiholdstage.toml"
-CORNERS = ("typ", "slow_cold", "slow_hot", "fast_hot", "fast_cold", "slow_hot_wcs")
 RUNS = "build/datasheet"
 PARTS = ("bw", "step", "hd3", "table")
 SIZE = (6.4, 4.0)
@@ -157,11 +156,20 @@ def figure(out, row):
     raise DatasheetError(f"{path}: no row {row}")
 
 
+def corners():
+    """the sign-off's corners: the locked file's, then the project's own"""
+    names = []
+    for name in ("signoff/beiholdstage.limits.toml", CONFIG):
+        with open(os.path.join(ROOT, name), "rb") as f:
+            names += [c["name"] for c in tomllib.load(f).get("corner", [])]
+    return names
+
+
 # track response
 def bw_data(path, revision):
     rows = []
     sources = set()
-    for corner in CORNERS:
+    for corner in corners():
         out = simulate("track_bw", corner)
         d = np.loadtxt(run_file(out, "track_bw", "track_bw.dat"), ndmin=2)
         f, g = d[:, 0], d[:, 1]
@@ -172,7 +180,7 @@ def bw_data(path, revision):
         sources.add(netlist(out))
     if len(sources) != 1:
         raise DatasheetError(f"the corners ran on different netlists: {' and '.join(sorted(sources))}")
-    where = f"C = {', '.join(CORNERS)}, {sources.pop()}, commit {revision}"
+    where = f"C = {', '.join(corners())}, {sources.pop()}, commit {revision}"
     write_table(path, label(" ".join(command("track_bw", "C")), where),
                 ("corner", "freq_ghz", "gain_db", "bw_ghz"), rows)
 
