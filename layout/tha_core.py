@@ -509,13 +509,14 @@ def follower(sign, hold, load, load_other, base, i_sw):
         vertical(x, 1.5, "vcc", (top_lanes,), ends=(y_rail + 0.2,))
         stack("m4", "tm1", x - 0.9, y_rail + 0.2, x + 0.9, y_rail + 3.8)
     # bypass: Q_h's collector above, the tail below, its vias between the
-    # stubs of the Q_h beneath
+    # stubs of the Q_h beneath. the via column keeps 0.24 um from the
+    # collector stub, since that stub is wider than 0.39 um (M2.e)
     assert lower[bypass] == "Qh"
     x = xs[bypass]
     x0 = x - RBYPASS[0] / 2
     bottom, top_head = rppd(x0, y_upper + 0.225 - RBYPASS[1] / 2, *RBYPASS)
     place("bypass", "bypass", x, y_upper + 0.225)
-    stubs = [sorted((x - sign * 0.09, x - sign * 1.2)), sorted((x + sign * 0.3, x + sign * 1.2))]
+    stubs = [sorted((x - sign * 0.06, x - sign * 1.2)), sorted((x + sign * 0.3, x + sign * 1.2))]
     vias = clear(x0 + 0.02, x0 + RBYPASS[0] - 0.02, stubs)
     stub("m1", middle, i_sw, x0 + 0.02, x0 + RBYPASS[0] - 0.02, bottom[1], vias)
     stub("m1", top_lanes, steer, x0 + 0.02, x0 + RBYPASS[0] - 0.02, top_head[0])

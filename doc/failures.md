@@ -818,3 +818,18 @@ Not design failures, but each stopped a row from giving a figure (first
   place of 2 um gave 2.994 GHz for 3 um more width.
 - DRC clean and LVS matched (signoff run signoff/tha_core.toml --only
   drc,lvs,pex); the core's area 24424 um2.
+
+## F47. Metal2 beside a wide collector stub
+
+- Found: KLayout's check of the kit's rule M2.e (0.24 um beside a line
+  wider than 0.39 um over a run of more than 1.0 um) fails twice, at
+  (-69.055, 146.82) and (69.055, 146.82), on commit 1a7d0a4. The sign-off's
+  DRC passed that drawing.
+- Cause: the bypass resistor's via column to the tail lane kept 0.21 um, the
+  plain Metal2 space, from the 0.625 um collector stub of the Q_h beneath,
+  with a 1.5 um run.
+- Fix: the column keeps 0.24 um, and is 0.36 um wide, still one via. Each
+  tail node lost 0.05 fF of wiring. track_bw at slow_hot_wcs stays 3.078 GHz
+  (signoff sim track_bw --corner slow_hot_wcs), and the kit's KLayout deck
+  and a space check of 0.24 um over runs of more than 1.0 um on Metal1 to
+  Metal5 find nothing on the new drawing.
