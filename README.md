@@ -50,7 +50,7 @@ follower's base resistor beneath it, the supply rail at the top](doc/layout.png)
 
 ## Results
 
-Every figure below comes from the CI run of commit e5a1a02 in a clean clone:
+Every figure below comes from the CI run of commit a6a41e7 in a clean clone:
 `signoff run signoff/beiholdstage.toml` (run A: the whole circuit with the
 extracted core and the other blocks' schematics) and `signoff run
 signoff/tha_core.toml` (run B: the drawn core alone, extracted), with the
@@ -58,13 +58,14 @@ mismatch rows at typ under fixed seeds. Run A covers the five corners of the
 specification and slow_hot_wcs, ss at 2.97 V and 85 C with the rppd, the MIM
 and the npn13G2 all at wcs, which the project adds because the drawn core's
 wiring sets the track bandwidth there (Design failures, F46). Its cells are
-those of ae4c90b; e5a1a02 redraws the core. That CI took 53 min 14 s on 8
-cores. Run C is `make crossed` on the circuits of ae4c90b: the schematic at
+those of ae4c90b; e5a1a02 redraws the core, and a6a41e7 moves the bypass
+resistors' via columns (Design failures, F47). That CI took 22 min 32 s on
+8 cores. Run C is `make crossed` on the circuits of ae4c90b: the schematic at
 eight crossings of the specification's ranges, outside CI. Run D is the
 power row on the schematic, as the specification binds it (`make datasheet`
-on 9c98171, whose cells are those of e5a1a02). doc/datasheet.md gives every
-row with its minimum, typical and maximum over the corners, and the model's
-curves. Margin is the distance from the worst figure to the limit.
+on a6a41e7). doc/datasheet.md gives every row with its minimum, typical and
+maximum over the corners, and the model's curves. Margin is the distance
+from the worst figure to the limit.
 
 | row | limit | typ | worst (corner) | margin | source | run |
 |---|---|---|---|---|---|---|

@@ -97,7 +97,7 @@ buffer's pair is held off with its collector at VCC, past 1.6 V of Vce.
 ## Electrical characteristics
 
 The figures come from four runs. Run A is CI's `signoff run
-signoff/beiholdstage.toml` in a clean clone of commit e5a1a02: every row at
+signoff/beiholdstage.toml` in a clean clone of commit a6a41e7: every row at
 the six corners on the extracted core and the other blocks' schematics,
 with the mismatch rows at typ under fixed seeds. Run B is the same CI's
 `signoff run signoff/tha_core.toml`, the drawn core alone. Run D is the
@@ -112,7 +112,7 @@ their attempts. The rows after the core area are the project's own.
 
 | row | limit | min | typ | max | worst at | source | run |
 |---|---|---|---|---|---|---|---|
-| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | at most -50 dBc | -70.28 | -67.06 | -55.88 | slow_hot | extracted core | A |
+| hold-mode HD3, 0.8 Vppd, 476.5625 MHz | at most -50 dBc | -70.35 | -67.06 | -55.88 | slow_hot | extracted core | A |
 | hold-mode HD3 under mismatch | at most -50 dBc | -69.95 | 10 samples, mean -66.82 | -64.75 | sample 2 | extracted core | A |
 | track-mode -3 dB bandwidth | at least 3 GHz | 3.078 | 4.287 | 4.651 | slow_hot_wcs | extracted core | A |
 | hold-mode feedthrough, 476.5625 MHz | at most -30 dB | -67.79 | -63.65 | -49.46 | slow_hot | extracted core | A |
@@ -125,18 +125,18 @@ their attempts. The rows after the core area are the project's own.
 | power, clocked at full scale | at most 100 mW |  | 78.83 (schematic); 78.82 (extracted core) |  | typ | schematic | D; A |
 | model against transistors, HD3 at full scale | at most 3 dB |  | 0.232 |  | typ | model and extracted core | A; E |
 | HD3 at typ (stretch) | at most -60 dBc, stretch |  | -67.06 |  | typ | extracted core | A |
-| SNR, estimated from .noise and kT/C (stretch) (unmet, pending) | at least 58 dB, stretch | 49.41 | 50.71 | 51.99 | fast_hot | extracted core | A |
+| SNR, estimated from .noise and kT/C (stretch) (unmet, pending) | at least 58 dB, stretch | 49.41 | 50.72 | 51.99 | fast_hot | extracted core | A |
 | drawn core area, tha_core.area_um2 | reported |  | 24424 |  |  | drawn core | B |
 | largest npn13G2 Vce, the architecture's rule | at most 1.5 V | 1.349 | 1.399 | 1.464 | fast_cold | extracted core | A |
 | lowest Vcb of a conducting npn13G2 | at least -0.2 V | -0.1835 | -0.1438 | -0.1361 | fast_cold | extracted core | A |
 | lowest Vcb of the output pair | at least -0.1 V | -0.0406 | -0.0267 | -0.0225 | slow_hot | extracted core | A |
 | largest reverse Veb | at most 0.9 V | -0.3323 | -0.2659 | -0.2124 | fast_hot | extracted core | A |
-| largest collector current an emitter | at most 2.5 mA | 2.045 | 2.128 | 2.318 | fast_cold | extracted core | A |
+| largest collector current an emitter | at most 2.5 mA | 2.045 | 2.128 | 2.317 | fast_cold | extracted core | A |
 | largest sg13_lv Vds | at most 1.5 V | 1.039 | 1.096 | 1.46 | fast_hot | extracted core | A |
 | lowest Vds of a conducting sg13_lv | at least 0.3 V | 0.3592 | 0.4448 | 0.5299 | slow_hot | extracted core | A |
 | largest sg13_lv Vgs | at most 1.5 V | 0.6901 | 0.7231 | 0.7615 | slow_hot | extracted core | A |
 | tha_core alone in track, HD3 at 0.8 Vppd | at most -64 dBc | -100.2 | -100.2 | -70.89 | fast_hot | extracted core alone | A |
-| first held sample after a full-scale step (unmet, pending) | at most 0.5 LSB | 0.2018 | 0.2018 | 1.477 | fast_cold | extracted core | A |
+| first held sample after a full-scale step (unmet, pending) | at most 0.5 LSB | 0.2019 | 0.2019 | 1.477 | fast_cold | extracted core | A |
 | largest collector current an emitter over the ramp (unmet, pending) | at most 3.5 mA | 3.332 | 4.007 | 4.299 | fast_cold | extracted core | A |
 | reference line's move in the ramp run's last 10 ns (unmet, pending) | at most 1 mV | 2.425 | 2.83 | 3.225 | fast_hot | extracted core | A |
 | model against transistors, HD3 at 0.4 Vppd | at most 3 dB |  | 1.414 |  | typ | model and extracted core | A; E |
