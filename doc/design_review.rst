@@ -4,11 +4,11 @@ Design review table
 Each finding of the design review (round one, R1 to R10; phase two, P1 to
 P5; phase three, Q1 to Q5; the second pass on power-up and memory, U1 to
 U5), each case of the second review (S1 to S3), each finding of the third
-round (T1 to T5), the bandwidth fault at slow_hot_wcs (W1) and the power
-sequence (W2) has one line: the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. Severity is high where
-a limit or a device rule fails, medium where a margin or a figure is wrong,
-and low where only the records are.
+round (T1 to T5), the bandwidth fault at slow_hot_wcs (W1), the power
+sequence (W2) and the Metal2 space (W3) has one line: the failing case, its
+severity, the fix or the reason for none, and the test or run that covers
+it. Severity is high where a limit or a device rule fails, medium where a
+margin or a figure is wrong, and low where only the records are.
 Figures come from CI's run of commit bc66772 in a clean clone, whose
 circuits are those of ae4c90b and whose figures match CI's runs of ae4c90b
 and 2814a16: run A is ``signoff run signoff/beiholdstage.toml`` (every row
@@ -286,6 +286,13 @@ hold each mend's attempts.
      - the datasheet's ratings: the driver and the clock applied whenever
        VCC is
      - none: every bench of the specification applies both sources
+   * - W3
+     - Metal2 0.21 um beside a 0.625 um stub over a 1.5 um run, against the
+       kit's M2.e, at (-69.055, 146.82) and (69.055, 146.82)
+     - high
+     - each bypass via column 0.24 um from the collector stub (F47)
+     - KLayout's space check of 0.24 um over runs of more than 1.0 um, outside
+       CI: none left. The sign-off's DRC passes either drawing
 
 Crossed corners
 ---------------
