@@ -291,8 +291,8 @@ hold each mend's attempts.
        kit's M2.e, at (-69.055, 146.82) and (69.055, 146.82)
      - high
      - each bypass via column 0.24 um from the collector stub (F47)
-     - KLayout's space check of 0.24 um over runs of more than 1.0 um, outside
-       CI: none left. The sign-off's DRC passes either drawing
+     - a KLayout space check of 0.24 um over runs of more than 1.0 um, run
+       outside CI: none left. The sign-off's DRC passes either drawing
 
 Crossed corners
 ---------------
